@@ -1,0 +1,40 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ringadc import converter
+from ringadc.records import read_wrdata, setting
+
+LEVELS = ("0.6", "0.7", "0.8", "0.9", "1.0")
+FIRST_CLOCK = 12
+CLOCKS = 100
+
+
+def main():
+    folder = Path(setting("SIGNOFF_DIR"))
+    vdd = float(setting("SIGNOFF_VDD"))
+    points = {}
+    for level in LEVELS:
+        record = read_wrdata(folder / f"adc_dc_{level}")
+        span = converter.window(record, "v(xdut.clk_int)", vdd, FIRST_CLOCK, CLOCKS)
+        point = {}
+        for ring in converter.RINGS:
+            point[f"f_{ring}"] = converter.ring_frequency(record, ring, vdd, span)
+            point[f"count_{ring}"], point[f"edges_{ring}"] = converter.ring_counts(record, ring, vdd, span)
+            inside = (record["time"] > span.start) & (record["time"] <= span.stop)
+            node = record[f"v(xdut.xcore.ring_{ring})"][inside]
+            print(f"vring_{ring}_{level.replace('.', 'p')} = {node.mean():.4f}")
+            print(f"f_{ring}_{level.replace('.', 'p')}_mhz = {point[f'f_{ring}'] / 1e6:.3f}")
+        point["phase"] = min(converter.ring_shortest_phase(record, ring, vdd, span) for ring in converter.RINGS)
+        supplies = {"v(vdd)": "i(vvdd)", "v(vin_source)": "i(vvin)", "v(vref)": "i(vvref)"}
+        record["v(vdd)"] = record["time"] * 0 + vdd
+        record["v(vref)"] = record["time"] * 0 + 0.8
+        point["power"] = converter.mean_power(record, supplies, span.start, span.stop)
+        points[float(level)] = point
+    for name, value in converter.dc_figures(points, vdd).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,41 @@
+adc_tone: whole converter with a -1 dBFS tone in bin 3, decimated by the RTL afterwards
+.include ../spice/ringadc.spice
+
+.param vdd=1.8
+* full scale is 0.2 V either side of vref, so -1 dBFS is 0.178 V; bin 3 of 64 words at 10 MS/s
+.param amplitude=0.178 tone=468.75k
+
+* supplies and bench signals
+vvdd vdd 0 {vdd}
+vvin vin_source 0 sin(0.8 {amplitude} {tone})
+rvin vin_source vin 200
+vvref vref 0 0.8
+iibias vdd ibias 10u
+vclk clk_source 0 pulse(0 {vdd} 2n 200p 200p 1.8n 4n)
+rclk clk_source clk 50
+ven en_source 0 pulse(0 {vdd} 5n 100p 100p 1 2)
+ren en_source en 1k
+
+xdut vdd 0 vin vref ibias clk en fdc_a0 fdc_a1 fdc_a2 fdc_a3 fdc_a4 fdc_b0 fdc_b1 fdc_b2 fdc_b3 fdc_b4 ringadc
+
+* decimator input registers and wire
+cload_a0 fdc_a0 0 4f
+cload_a1 fdc_a1 0 4f
+cload_a2 fdc_a2 0 4f
+cload_a3 fdc_a3 0 4f
+cload_a4 fdc_a4 0 4f
+cload_b0 fdc_b0 0 4f
+cload_b1 fdc_b1 0 4f
+cload_b2 fdc_b2 0 4f
+cload_b3 fdc_b3 0 4f
+cload_b4 fdc_b4 0 4f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xdut.clk_int) v(fdc_a0) v(fdc_a1) v(fdc_a2) v(fdc_a3) v(fdc_a4) v(fdc_b0) v(fdc_b1) v(fdc_b2) v(fdc_b3) v(fdc_b4)
+* 1720 clocks: 100 to settle, 64 words of 25, and a few to flush the decimator
+tran 200p 6.885u
+wrdata adc_tone v(xdut.clk_int) v(fdc_a0) v(fdc_a1) v(fdc_a2) v(fdc_a3) v(fdc_a4) v(fdc_b0) v(fdc_b1) v(fdc_b2) v(fdc_b3) v(fdc_b4)
+.endc
+.end

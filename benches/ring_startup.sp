@@ -1,0 +1,45 @@
+ring_startup: both rings from enable to full swing at the ends of the input range
+.include ../spice/ringadc.spice
+
+.param vdd=1.8
+.param vin_level=0.6
+
+* supplies and bench signals
+vvdd vdd 0 {vdd}
+vvin vin_source 0 {vin_level}
+rvin vin_source vin 200
+vvref vref 0 0.8
+iibias vdd ibias 10u
+vclk clk_source 0 pulse(0 {vdd} 2n 200p 200p 1.8n 4n)
+rclk clk_source clk 50
+ven en_source 0 pulse(0 {vdd} 40n 100p 100p 1 2)
+ren en_source en 1k
+
+xdut vdd 0 vin vref ibias clk en fdc_a0 fdc_a1 fdc_a2 fdc_a3 fdc_a4 fdc_b0 fdc_b1 fdc_b2 fdc_b3 fdc_b4 ringadc
+
+* decimator input registers and wire
+cload_a0 fdc_a0 0 4f
+cload_a1 fdc_a1 0 4f
+cload_a2 fdc_a2 0 4f
+cload_a3 fdc_a3 0 4f
+cload_a4 fdc_a4 0 4f
+cload_b0 fdc_b0 0 4f
+cload_b1 fdc_b1 0 4f
+cload_b2 fdc_b2 0 4f
+cload_b3 fdc_b3 0 4f
+cload_b4 fdc_b4 0 4f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(en) v(xdut.tap_a0) v(xdut.tap_a1) v(xdut.tap_a2) v(xdut.tap_a3) v(xdut.tap_a4)
++ v(xdut.tap_b0) v(xdut.tap_b1) v(xdut.tap_b2) v(xdut.tap_b3) v(xdut.tap_b4)
+foreach level 0.6 1.0
+  alterparam vin_level = $level
+  reset
+  tran 200p 540n
+  wrdata ring_startup_$level v(en) v(xdut.tap_a0) v(xdut.tap_a1) v(xdut.tap_a2) v(xdut.tap_a3) v(xdut.tap_a4)
+  + v(xdut.tap_b0) v(xdut.tap_b1) v(xdut.tap_b2) v(xdut.tap_b3) v(xdut.tap_b4)
+end
+.endc
+.end

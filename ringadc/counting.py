@@ -1,0 +1,94 @@
+"""Edges, FDC bits and ring frequencies from sampled waveforms."""
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    """A waveform that does not hold what the measurement needs."""
+
+
+def crossings(time, value, level, direction=0):
+    """Times at which value crosses level, linearly interpolated.
+
+    direction is +1 for rising crossings only, -1 for falling only, 0 for both.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    above = value >= level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction > 0:
+        index = index[above[index + 1]]
+    elif direction < 0:
+        index = index[~above[index + 1]]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def edges_between(times, start, stop):
+    """How many of the given crossing times fall in the window (start, stop]."""
+    times = np.asarray(times, float)
+    return int(np.count_nonzero((times > start) & (times <= stop)))
+
+
+def sample(time, value, instants):
+    """The waveform's value at each instant, linearly interpolated."""
+    instants = np.asarray(instants, float)
+    if instants.size and (instants[0] < time[0] or instants[-1] > time[-1]):
+        raise MeasureError("a sampling instant lies outside the record")
+    return np.interp(instants, time, value)
+
+
+def fdc_bits(time, value, instants, level):
+    """FDC bits read at the given instants: 1 where the output is above level."""
+    return (sample(time, value, instants) > level).astype(int)
+
+
+def clock_window(time, clock, level, first, count):
+    """Rising clock crossings number first to first + count, inclusive, so the window holds count clocks."""
+    rising = crossings(time, clock, level, +1)
+    if rising.size < first + count + 1:
+        raise MeasureError(f"the record holds {rising.size} rising clock edges, {first + count + 1} are needed")
+    return rising[first:first + count + 1]
+
+
+def frequency(time, value, level, start, stop):
+    """Mean frequency from the first to the last rising crossing inside (start, stop]."""
+    rising = crossings(time, value, level, +1)
+    rising = rising[(rising > start) & (rising <= stop)]
+    if rising.size < 3:
+        raise MeasureError("fewer than three rising crossings in the window")
+    return (rising.size - 1) / (rising[-1] - rising[0])
+
+
+def shortest_phase(time, value, level, start, stop):
+    """The shortest time between neighbouring crossings (a high or a low phase) inside the window."""
+    both = crossings(time, value, level)
+    both = both[(both > start) & (both <= stop)]
+    if both.size < 2:
+        raise MeasureError("fewer than two crossings in the window")
+    return float(np.min(np.diff(both)))
+
+
+def least_chord(inputs, frequencies, sign=+1):
+    """Least slope between neighbouring points of a tuning curve, signed so that the intended direction is positive."""
+    inputs, frequencies = np.asarray(inputs, float), np.asarray(frequencies, float)
+    if inputs.size < 2 or inputs.size != frequencies.size:
+        raise MeasureError("a tuning curve needs two or more points, one frequency for each input")
+    order = np.argsort(inputs)
+    slopes = np.diff(frequencies[order]) / np.diff(inputs[order])
+    return float(np.min(sign * slopes))
+
+
+def settle_time(time, value, level, start, tolerance=0.05, tail=5):
+    """Time after start from which every period of the waveform stays within tolerance of its final period.
+
+    The final period is the mean of the last tail periods. Raises if the waveform never toggles.
+    """
+    rising = crossings(time, value, level, +1)
+    rising = rising[rising > start]
+    if rising.size < tail + 2:
+        raise MeasureError("too few rising crossings after the start to judge settling")
+    periods = np.diff(rising)
+    final = np.mean(periods[-tail:])
+    bad = np.nonzero(np.abs(periods - final) > tolerance * final)[0]
+    first_good = 0 if bad.size == 0 else bad[-1] + 1
+    return float(rising[first_good] - start)

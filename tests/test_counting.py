@@ -1,0 +1,148 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ringadc import counting
+from ringadc.records import RecordError, read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+
+
+def square(frequency, duty=0.5, stop=100e-9, step=1e-12, delay=0.0, high=1.8):
+    time = np.arange(0, stop, step)
+    phase = ((time - delay) * frequency) % 1.0
+    return time, np.where((phase < duty) & (time >= delay), high, 0.0)
+
+
+def test_crossings_split_by_direction():
+    time, value = square(100e6, stop=50e-9)
+    rising = counting.crossings(time, value, 0.9, +1)
+    falling = counting.crossings(time, value, 0.9, -1)
+    assert np.allclose(rising, [10e-9, 20e-9, 30e-9, 40e-9], atol=2e-12)
+    assert np.allclose(falling, [5e-9, 15e-9, 25e-9, 35e-9, 45e-9], atol=2e-12)
+    assert counting.crossings(time, value, 0.9).size == 9
+
+
+def test_edges_counted_in_half_open_window():
+    times = np.array([1.0, 2.0, 3.0, 4.0])
+    assert counting.edges_between(times, 1.0, 3.0) == 2
+    assert counting.edges_between(times, 0.5, 4.0) == 4
+
+
+def test_fdc_bits_read_at_instants():
+    time, value = square(125e6, stop=40e-9)
+    instants = np.array([1e-9, 5e-9, 9e-9, 13e-9])
+    assert list(counting.fdc_bits(time, value, instants, 0.9)) == [1, 0, 1, 0]
+
+
+def test_sampling_outside_record_fails():
+    time, value = square(125e6, stop=40e-9)
+    with pytest.raises(counting.MeasureError):
+        counting.sample(time, value, [50e-9])
+
+
+def test_clock_window_counts_clocks():
+    time, clock = square(250e6, stop=100e-9, delay=1e-9)
+    window = counting.clock_window(time, clock, 0.9, first=2, count=10)
+    assert window.size == 11
+    assert window[-1] - window[0] == pytest.approx(40e-9, abs=2e-12)
+    with pytest.raises(counting.MeasureError):
+        counting.clock_window(time, clock, 0.9, first=2, count=40)
+
+
+def test_frequency_of_known_square():
+    time, value = square(37e6, stop=400e-9)
+    assert counting.frequency(time, value, 0.9, 0, 400e-9) == pytest.approx(37e6, rel=1e-4)
+
+
+def test_shortest_phase_of_uneven_duty():
+    time, value = square(100e6, duty=0.41, stop=200e-9)
+    assert counting.shortest_phase(time, value, 0.9, 0, 200e-9) == pytest.approx(4.1e-9, abs=2e-12)
+
+
+def test_least_chord_in_both_orders():
+    inputs = [0.6, 0.7, 0.8, 0.9, 1.0]
+    shallow_low = [10e6, 22e6, 40e6, 60e6, 80e6]
+    shallow_high = [10e6, 30e6, 50e6, 70e6, 82e6]
+    assert counting.least_chord(inputs, shallow_low) == pytest.approx(120e6)
+    assert counting.least_chord(inputs, shallow_high) == pytest.approx(120e6)
+    assert counting.least_chord(inputs[::-1], shallow_low[::-1]) == pytest.approx(120e6)
+
+
+def test_least_chord_signed_for_falling_ring():
+    inputs = [0.6, 0.8, 1.0]
+    assert counting.least_chord(inputs, [80e6, 50e6, 10e6], sign=-1) == pytest.approx(150e6)
+    assert counting.least_chord(inputs, [80e6, 50e6, 10e6], sign=+1) == pytest.approx(-200e6)
+
+
+def test_settle_time_after_slow_start():
+    time = np.arange(0, 200e-9, 1e-12)
+    period = np.where(time < 30e-9, 20e-9, 10e-9)
+    phase = np.cumsum(1e-12 / period)
+    value = np.where((phase % 1.0) < 0.5, 1.8, 0.0)
+    settled = counting.settle_time(time, value, 0.9, 0.0)
+    assert 20e-9 < settled < 45e-9
+
+
+def test_settle_time_needs_toggling():
+    time = np.arange(0, 100e-9, 1e-12)
+    with pytest.raises(counting.MeasureError):
+        counting.settle_time(time, np.zeros_like(time), 0.9, 0.0)
+
+
+@pytest.mark.parametrize("name", ["garbled.data", "empty.data", "headless.data", "short_row.data", "absent.data"])
+def test_bad_record_fails_naming_file(name):
+    with pytest.raises(RecordError, match=name):
+        read_wrdata(CASES / name)
+
+
+def test_record_without_asked_vector_fails(tmp_path):
+    path = tmp_path / "run.data"
+    path.write_text("time v(tap_a0)\n0 0\n1e-9 1.8\n2e-9 0\n")
+    assert read_wrdata(path)["v(tap_a0)"].tolist() == [0, 1.8, 0]
+    with pytest.raises(RecordError, match="v\\(tap_b0\\)"):
+        read_wrdata(path, ["v(tap_b0)"])
+
+
+def dc_point(f_a, f_b, count_a=300, count_b=200, edges_a=None, edges_b=None, phase=5e-9, power=1e-3):
+    edges_a = count_a if edges_a is None else edges_a
+    edges_b = count_b if edges_b is None else edges_b
+    return dict(f_a=f_a, f_b=f_b, count_a=count_a, count_b=count_b, edges_a=edges_a, edges_b=edges_b, phase=phase, power=power)
+
+
+def test_dc_figures_known_answer():
+    from ringadc.converter import dc_figures
+    points = {0.6: dc_point(20e6, 90e6, count_a=80, count_b=360, phase=4.5e-9, power=0.9e-3),
+              0.8: dc_point(55e6, 55e6, count_a=220, count_b=220, phase=6e-9, power=1.0e-3),
+              1.0: dc_point(90e6, 20e6, count_a=360, count_b=81, edges_b=80, phase=4.2e-9, power=1.1e-3)}
+    figures = dc_figures(points, 1.8)
+    assert figures["kv_mhz_per_v"] == pytest.approx(175.0)
+    assert figures["fmax_mhz"] == pytest.approx(90.0)
+    assert figures["fmin_mhz"] == pytest.approx(20.0)
+    assert figures["span_counts"] == (360 - 81) - (80 - 360)
+    assert figures["count_error"] == 1
+    assert figures["shortest_phase_ns"] == pytest.approx(4.2)
+    assert figures["power_mw"] == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("worse", ["a", "b"])
+def test_dc_figures_pick_worst_ring(worse):
+    from ringadc.converter import dc_figures
+    slow = {"a": (20e6, 50e6, 90e6), "b": (90e6, 60e6, 20e6)}
+    if worse == "b":
+        slow = {"a": (20e6, 60e6, 90e6), "b": (90e6, 50e6, 20e6)}
+    errors = {"a": dict(count_a=303, edges_a=300), "b": dict(count_b=196, edges_b=200)}[worse]
+    points = {v: dc_point(slow["a"][k], slow["b"][k], **(errors if k == 1 else {})) for k, v in enumerate((0.6, 0.8, 1.0))}
+    figures = dc_figures(points, 1.8)
+    assert figures["kv_mhz_per_v"] == pytest.approx(150.0)
+    assert figures["count_error"] == (3 if worse == "a" else 4)
+
+
+def test_mean_power_sign_and_scale():
+    from ringadc.converter import mean_power
+    time = np.linspace(0, 10e-9, 101)
+    record = {"time": time, "v(vdd)": np.full_like(time, 1.8), "i(vvdd)": np.full_like(time, -0.5e-3),
+              "v(vin)": np.full_like(time, 1.0), "i(vvin)": np.full_like(time, -0.1e-3)}
+    power = mean_power(record, {"v(vdd)": "i(vvdd)", "v(vin)": "i(vvin)"}, 0, 10e-9)
+    assert power == pytest.approx(1.0e-3)

@@ -1,0 +1,48 @@
+# eurhythm-ringadc
+
+eurhythm-ringadc is a supply-droop digitizer IP for SKY130. It watches a processor or accelerator core rail of 0.6 to 1.0 V and turns it into a 13-bit signed word at 10 MS/s. The converter is an open-loop, pseudo-differential ring-oscillator ADC with a multiphase frequency-to-digital (FDC) quantizer. Two 5-stage current-fed rings are driven by complementary currents from one folded transconductor, every ring tap is restored to full swing and sampled at 250 MHz by a pair of TSPC flip-flops whose XOR marks an edge, and a sinc-squared decimator by 25 turns the difference of the two rings' counts into the output word. The difference cancels even-order tuning distortion, and the quantization noise is first-order shaped (Yoder, Ismail and Khalil, VCO-Based Quantizers Using Frequency-to-Digital and Time-to-Digital Converters, section 2.2).
+
+```
+ vin --200R--> divider --va--+                       +--> ring_core A --> 5 restored taps --> fdc_slice x5 --> fdc_a[4:0] --+
+                             +--> transconductor ----+                                                                      +--> decimator --> dout[12:0], dout_valid
+ vref -------> divider --vb--+    (split-source pair,+--> ring_core B --> 5 restored taps --> fdc_slice x5 --> fdc_b[4:0] --+
+                                   fold, 1/Rd fold reference)
+ ibias --> bias_mirror --> tail, fold and cascode biases        clk --> clock_buffer --> 20 TSPC flip-flops;  en --> ring_core
+```
+
+The IP runs from 1.62 to 1.98 V over -40 to 125 C. It takes a 250 MHz clock, a 0.8 V mid-scale reference and a 10 uA bias current (into ibias) from the system. Gain and offset are stated untrimmed.
+
+## Results
+
+Every figure below is from a simulation of the schematic (no block is drawn yet) with estimated wire loads, run by `signoff sim signoff/ringadc.toml BENCH --corner CORNER` on the named bench. Rows that are not met yet are listed, with their figures, in signoff/pending.
+
+RESULTS_TABLE
+
+## Use
+
+The main job, the whole converter on transistors at the typical corner with a -1 dBFS tone, decimated by the RTL (it prints sndr_db and hd3_dbc; it takes about 30 minutes):
+
+    make tone
+
+The tests, then the sign-off run (this is what CI runs):
+
+    make check
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the design machines, which judges every row of the specification over the corners from the project's own benches. It is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one subcircuit a block, and the analog top ringadc |
+| rtl/ | the decimator |
+| sizing/ | gm/ID and ring sweeps, and the sizing scripts (`make tables`) |
+| benches/ | ngspice decks and their post scripts |
+| ringadc/ | the measurement code used by the benches: records, counting, spectrum, RTL replay |
+| tests/ | tests of the measurement code (tests/cases holds inputs written here) |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design review, design notes |
+
+Tools used: ngspice 45, Icarus Verilog, Verilator, Python 3 with numpy and pytest, and the SKY130 PDK under $PDK_ROOT.
