@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ringadc.toml
 BUILD := build
 
-.PHONY: all tables rtl test signoff tone check clean
+.PHONY: all tables rtl test signoff tone plots check clean
 
 all: rtl
 
@@ -31,6 +31,10 @@ signoff: rtl
 # the whole converter on transistors at the typical corner, with a tone
 tone:
 	signoff sim $(CONFIG) adc_tone --corner tt
+
+# datasheet plots from the last sign-off run (needs matplotlib)
+plots:
+	$(PYTHON) doc/plots.py
 
 check: test signoff
 

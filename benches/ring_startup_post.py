@@ -12,7 +12,7 @@ LEVELS = ("0.6", "1.0")
 def main():
     folder = Path(setting("SIGNOFF_DIR"))
     vdd = float(setting("SIGNOFF_VDD"))
-    worst = 0.0
+    worst = worst_period = 0.0
     for level in LEVELS:
         record = read_wrdata(folder / f"ring_startup_{level}")
         time = record["time"]
@@ -20,17 +20,17 @@ def main():
         if enable.size != 1:
             raise counting.MeasureError(f"ring_startup_{level}: expected one enable edge, found {enable.size}")
         for ring in converter.RINGS:
-            settled = 0.0
+            swing = period = 0.0
             for tap in range(converter.TAPS):
                 value = record[f"v(xdut.tap_{ring}{tap})"]
-                after = enable[0] + counting.settle_time(time, value, vdd / 2, enable[0], tail=3)
-                # full swing: every later sample reaches within 10% of each rail
-                tail = value[time >= after]
-                if tail.min() > 0.1 * vdd or tail.max() < 0.9 * vdd:
-                    raise counting.MeasureError(f"ring_startup_{level}: tap_{ring}{tap} never swings rail to rail")
-                settled = max(settled, after - enable[0])
-            print(f"settle_{ring}_{level.replace('.', 'p')}_ns = {settled * 1e9:.3f}")
-            worst = max(worst, settled)
+                swing = max(swing, counting.first_full_swing(time, value, 0.1 * vdd, 0.9 * vdd, enable[0]) - enable[0])
+                # the ring must keep running, so its periods are judged too
+                period = max(period, counting.settle_time(time, value, vdd / 2, enable[0], tail=3))
+            suffix = f"{ring}_{level.replace('.', 'p')}"
+            print(f"settle_{suffix}_ns = {swing * 1e9:.3f}")
+            print(f"period_settle_{suffix}_ns = {period * 1e9:.3f}")
+            worst, worst_period = max(worst, swing), max(worst_period, period)
+    print(f"period_settle_ns = {worst_period * 1e9:.3f}")
     print(f"settle_ns = {worst * 1e9:.3f}")
 
 

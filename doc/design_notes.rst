@@ -8,7 +8,19 @@ Ring current followed the supply
 
 The first whole-circuit ring_supply run (schematic, tt models, ``signoff sim signoff/ringadc.toml ring_supply --corner tt``) moved both rings by +12.9 % at -40 C and +9.0 % at 125 C when vdd stepped from 1.62 to 1.98 V, against a limit of 2 %. The ring alone, with its current held, moved by -0.16 %. A DC run of the front end at 27 C showed the ring current rising from 19.3 to 21.8 uA, each tail unit by 3.5 % and each sink unit by 5.4 %. The fold branch carries 10 uA out of 50 uA, so any relative error between the sinks and the tails reaches the ring multiplied by about five. The uncascoded tails and the bias copies whose drains follow vdd were the cause.
 
+DC runs of the front end alone then found five terms, in order of size. The copy of the replica current had its drain on a node that follows vdd while the sense diode's did not. The NMOS copy that sets pbias saw its drain move by 0.36 V. The tail units sat on different drain nodes, so their channel-length modulation differed. The fold cascode ran at its knee at 1.62 V. The replica bodies on vdd changed the replica's gain with the supply. The fix gives every tail unit its own lvt cascode, makes the pbias diode lvt so that its NMOS copy can be cascoded at 1.62 V, rebuilds the sink reference from cascoded tail units less a copy whose drain sits on a fixed node, holds the reference cascode's drain at the mid-scale pdiode voltage, and ties the replica bodies to their sources. The ring current at mid input now moves by at most 0.49 % between 1.62 and 1.98 V over tt, ss and ff models at -40 C and 125 C (front end alone, ring node held at 0.8 V, ``python3 sizing/frontend.py``), and ring_supply reads 0.07 % at -40 C and 0.21 % at 125 C (schematic, tt).
+
+Supply step measured an unsettled front end
+-------------------------------------------
+
+ring_supply first stepped vdd in the middle of one transient and measured 50 ns after the step. With the cascoded front end that window still read 1.4 % at -40 C and 2.7 % at 125 C, while a window 1 us later read under 0.3 %. The step kicks the sink gate node through the cascodes' overlap and junction capacitance, and the bias nodes recover over 150 to 500 ns. The row is a static supply sensitivity, so the bench now runs each supply end as its own transient from its own operating point, in one deck so that both ends share one mismatch sample.
+
+Whole-circuit runs too slow for CI
+----------------------------------
+
+The first adc_tone run, with reltol of 1e-4 and a 20 to 50 ps step limit, had not finished after 50 CPU minutes. A 200 ns run of the whole circuit took 101 s that way and 39 s with the default reltol and a 200 ps step limit, while ring A's period over five cycles moved by 0.03 %. The benches now use the default tolerance and a 200 ps step limit, and write ngspice's own time points rather than a linearized copy, so edge times keep the simulator's resolution.
+
 Start-up bench too short for the slowest ring
 ----------------------------------------------
 
-The first ring_startup run judged settling from the last five periods of a 150 ns record. At 0.6 V input ring A runs near 22 MHz, so the record held too few periods and the post script stopped with an error. The record was lengthened to 500 ns after enable and settling is judged against the mean of the last three periods.
+The first ring_startup run judged settling from the last five periods of a 150 ns record. At 0.6 V input ring A runs near 22 MHz, so the record held too few periods and the post script stopped with an error. The record was lengthened to 500 ns after enable. The row asks for both rings at full swing, so settle_ns is the time from enable until every tap of both rings has completed one transition from below 10 % to above 90 % of vdd, or the reverse. The stricter time until every period stays within 5 % of the final period is printed beside it as period_settle_ns, and a ring that stops after its first swing fails the bench. At tt these read 29.1 ns and 48.6 ns, both at 0.6 V input on ring A, which then runs near 22 MHz (schematic, ``signoff sim signoff/ringadc.toml ring_startup --corner tt``).

@@ -55,3 +55,31 @@ First review
      - medium
      - Sinks of L of 8 um or more at gm/ID of 5 or less, divider units of about 10 kOhm, a pair of 50 um2 or more, the budget stated at 125 C.
      - the noise estimate of adc_model from .noise at ff_hot, and row sndr_stretch (model not built yet, listed in signoff/pending)
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - The interleaved rings can lock together near 0.8 V. About 1 fF between an A tap and a B tap couples 1 % of a 100 fF tap load and can pull the rings together over about 0.5 MHz, a dead zone of about 1.4 mV at the input. The DC inputs are 100 mV apart and the tone crosses the zone in about 5 ns, so no bench would see it.
+     - medium
+     - Not built yet. Coupling between the rings exists only once ring_core is drawn. The layout must shield ring A's taps from ring B's, and an extracted DC bench at 1, 2 and 5 mV either side of the equal-frequency input must show the differential count following the tuning slope.
+     - listed in signoff/pending as ring_lock_zone
+   * - 2
+     - A plain TSPC first stage can hold a mid level through the cycle, so the XOR reads the old value while the second flip-flop samples the new one, and the edge is lost for good rather than delayed. The error is not noise-shaped, and at about 1 ps of window it is under 0.1 event in 100 clocks, so count_error cannot see it.
+     - medium
+     - Fixed. The first flip-flop of fdc_slice carries a clocked keeper that closes a latch around its output during the low clock phase only, so a marginal sample resolves before the next edge. Without the keeper a scratch sweep at tt left the sampled node 140 mV from mid-rail at the next edge for one offset. With it, every swept edge was counted exactly once at tt, ss_cold and ff_hot.
+     - fdc_aperture row aperture_misses at every corner (0.2 ps steps over 20 ps around each polarity's flip point)
+   * - 3
+     - Separate noise figures for each ring understate the differential noise. Noise from the dividers, Rd and the pair reaches the rings in antiphase, so two independent sources give 1.41 n where the difference carries 2 n, and shared bias noise is counted as differential when it should cancel.
+     - medium
+     - Not built yet. The model must take .noise of the difference of the two ring currents and apply it antiphase, half to each ring, and apply common-mode noise from one shared source.
+     - listed in signoff/pending as noise_antiphase, to be covered by adc_model rows sndr and sndr_mismatch

@@ -92,3 +92,22 @@ def settle_time(time, value, level, start, tolerance=0.05, tail=5):
     bad = np.nonzero(np.abs(periods - final) > tolerance * final)[0]
     first_good = 0 if bad.size == 0 else bad[-1] + 1
     return float(rising[first_good] - start)
+
+
+def first_full_swing(time, value, low, high, start):
+    """Time at which the waveform first completes a rail-to-rail transition after start.
+
+    A transition counts once the waveform, having been at or below low, reaches high, or the reverse.
+    Raises if no such transition follows start.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    after = np.nonzero(time >= start)[0]
+    banded = after[(value[after] <= low) | (value[after] >= high)]
+    if banded.size == 0:
+        raise MeasureError("the waveform never reaches either rail after the start")
+    first = banded[0]
+    opposite = value[banded] >= high if value[first] <= low else value[banded] <= low
+    reached = banded[opposite]
+    if reached.size == 0:
+        raise MeasureError("the waveform makes no rail-to-rail transition after the start")
+    return float(time[reached[0]])

@@ -146,3 +146,18 @@ def test_mean_power_sign_and_scale():
               "v(vin)": np.full_like(time, 1.0), "i(vvin)": np.full_like(time, -0.1e-3)}
     power = mean_power(record, {"v(vdd)": "i(vvdd)", "v(vin)": "i(vvin)"}, 0, 10e-9)
     assert power == pytest.approx(1.0e-3)
+
+
+def test_first_full_swing_needs_both_rails():
+    time = np.linspace(0, 100e-9, 10001)
+    value = np.where(time < 30e-9, 0.0, np.where(time < 31e-9, (time - 30e-9) / 1e-9 * 1.8, 1.8))
+    assert counting.first_full_swing(time, value, 0.18, 1.62, 10e-9) == pytest.approx(30.9e-9, abs=2e-11)
+    falling = 1.8 - value
+    assert counting.first_full_swing(time, falling, 0.18, 1.62, 10e-9) == pytest.approx(30.9e-9, abs=2e-11)
+
+
+def test_first_full_swing_ignores_half_swing():
+    time = np.linspace(0, 100e-9, 10001)
+    value = 0.9 + 0.5 * np.sin(2 * np.pi * 50e6 * time)
+    with pytest.raises(counting.MeasureError):
+        counting.first_full_swing(time, value, 0.18, 1.62, 0.0)

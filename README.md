@@ -14,9 +14,24 @@ The IP runs from 1.62 to 1.98 V over -40 to 125 C. It takes a 250 MHz clock, a 0
 
 ## Results
 
-Every figure below is from a simulation of the schematic (no block is drawn yet) with estimated wire loads, run by `signoff sim signoff/ringadc.toml BENCH --corner CORNER` on the named bench. Rows that are not met yet are listed, with their figures, in signoff/pending.
+Every figure below comes from the schematic (no block is drawn yet) with estimated wire loads, from one `signoff run signoff/ringadc.toml` of this revision, on the named bench.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Kv per ring, least chord of five inputs | at least 150 MHz/V | 163.5 | **137.5** | 181.1 | adc_dc |
+| Highest ring frequency | at most 120 MHz | 90.9 | 73.8 | 103.1 | adc_dc |
+| FDC count against tap edges, 100 clocks | at most 2 | 0 | 1 | 1 | adc_dc |
+| Differential count span, 1.0 V less 0.6 V | at least 480 | 550 | **458** | 636 | adc_dc |
+| Power, decimator excluded | at most 1.6 mW | 0.93 | 0.75 | 1.23 | adc_dc |
+| Mid-input frequency shift, 1.62 to 1.98 V, worst of -40 and 125 C | at most 2 % | 0.21 | 0.25 | 0.30 | ring_supply |
+| Both rings at full swing after enable | at most 50 ns | 29.1 | 36.6 | 38.9 | ring_startup |
+| SNDR in 2.5 MHz, -1 dBFS tone, whole circuit decimated by the RTL | at least 44 dB | 49.4 | | | adc_tone |
+| Third harmonic of that tone (printed only) | | -49.9 dBc | | | adc_tone |
+| Lowest ring frequency (printed only) | | 20.3 | 15.2 | 22.4 MHz | adc_dc |
+| Shortest restored tap phase (printed only) | at least 4.1 ns planned | 5.28 | 6.33 | 4.55 | adc_dc |
+| Ring supply node, 0.6 to 1.0 V input (printed only) | 0.6 to 1.0 V planned | 0.76 to 0.88 | 0.95 to 1.05 | 0.56 to 0.70 | adc_dc |
+
+Bold figures miss their limit and stand in signoff/pending. Power is a row at tt only; the other corners are printed. The rows of the behavioural model (SNDR at every corner, with mismatch, the model's agreement with the transistors and its ideal SQNR), the decimator's bench and flow, and the drawn ring_core are not built yet and are listed in signoff/pending.
 
 ## Use
 
