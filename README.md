@@ -35,7 +35,7 @@ Bold figures miss their limit and stand in signoff/pending. Power is a row at tt
 
 ## Use
 
-The main job, the whole converter on transistors at the typical corner with a -1 dBFS tone, decimated by the RTL (it prints sndr_db and hd3_dbc; it takes about 30 minutes):
+The main job, the whole converter on transistors at the typical corner with a -1 dBFS tone, decimated by the RTL (it prints sndr_db and hd3_dbc; it takes about 25 minutes on one core):
 
     make tone
 
