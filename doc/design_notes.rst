@@ -24,3 +24,8 @@ Start-up bench too short for the slowest ring
 ----------------------------------------------
 
 The first ring_startup run judged settling from the last five periods of a 150 ns record. At 0.6 V input ring A runs near 22 MHz, so the record held too few periods and the post script stopped with an error. The record was lengthened to 500 ns after enable. The row asks for both rings at full swing, so settle_ns is the time from enable until every tap of both rings has completed one transition from below 10 % to above 90 % of vdd, or the reverse. The stricter time until every period stays within 5 % of the final period is printed beside it as period_settle_ns, and a ring that stops after its first swing fails the bench. At tt these read 29.1 ns and 48.6 ns, both at 0.6 V input on ring A, which then runs near 22 MHz (schematic, ``signoff sim signoff/ringadc.toml ring_startup --corner tt``).
+
+Kv short at ss_cold
+-------------------
+
+The first whole-circuit adc_dc runs (schematic) gave a least chord of 163.5 MHz/V at tt, 181.1 at ff_hot and 137.5 at ss_cold, against at least 150, and a span of 458 counts at ss_cold against at least 480. The ring table of ``python3 sizing/ring.py`` shows the cause. At ss_cold the ring node sits near 1.0 V instead of 0.84 V and the MIM is at its high corner, so the ring's 1/(5CV) is about 19 % lower than at tt, while the front end's current slope stays within a few percent of tt. Raising the modulation depth everywhere would push the highest ring frequency at ff_hot past its limit, since it already reads 103 MHz there. The fix needs a front-end slope that follows the ring's C V across corners, which is the corner-matching work that comes next. Both rows stand in signoff/pending with these figures.
