@@ -29,3 +29,23 @@ Kv short at ss_cold
 -------------------
 
 The first whole-circuit adc_dc runs (schematic) gave a least chord of 163.5 MHz/V at tt, 181.1 at ff_hot and 137.5 at ss_cold, against at least 150, and a span of 458 counts at ss_cold against at least 480. The ring table of ``python3 sizing/ring.py`` shows the cause. At ss_cold the ring node sits near 1.0 V instead of 0.84 V and the MIM is at its high corner, so the ring's 1/(5CV) is about 19 % lower than at tt, while the front end's current slope stays within a few percent of tt. Raising the modulation depth everywhere would push the highest ring frequency at ff_hot past its limit, since it already reads 103 MHz there. The fix needs a front-end slope that follows the ring's C V across corners, which is the corner-matching work that comes next. Both rows stand in signoff/pending with these figures.
+
+Restorer falling edge late at high supply
+-----------------------------------------
+
+With the plain cross-coupled PMOS pair of the plan, a tap-driven pull-down gated at 0.6 V could only win against a latch so weak that, at 1.98 V, the restored falling edge came out 1 to 2 ns after the rising one (ring block bench, ``python3 sizing/ring.py``). That asymmetry eats into the 4.1 ns shortest phase. Each latch PMOS now has an input-gated head PMOS in series, which weakens the side being pulled down, so the pull-downs need no extra width and both edges have about equal delay.
+
+Keeper slowed the first flip-flop
+---------------------------------
+
+A first, always-on keeper of L = 1 um on the first TSPC flip-flop's output pushed clock-to-q at ss_cold to 840 ps (fdc_slice block bench). The keeper is now clocked, closing only during the low clock phase when the output stage is idle, and clock-to-q is 264 to 509 ps at ss_cold.
+
+Clock buffer too slow at ss_cold
+--------------------------------
+
+With a 20 um output PMOS the buffered clock rose in 111 ps at ss_cold into twenty flip-flops and the estimated wire, against a 100 ps budget. The output PMOS is now 28 um, and the rise is 81 ps.
+
+Aperture sweep needed a fine time step
+--------------------------------------
+
+At a 50 ps step limit the fdc_aperture sweep at ss_cold saw rising tap edges 22 to 33 ps after the clock caught by their own clock, which made a false second aperture and moved the flip point by about 9 ps. At 20 ps the flip point still moved by 2.5 ps. The bench runs at a 10 ps step, where the sweep is monotone and agrees with a separate sweep within 1.5 ps, and costs about 9 CPU minutes a corner.

@@ -77,7 +77,7 @@ Second reading
      - A plain TSPC first stage can hold a mid level through the cycle, so the XOR reads the old value while the second flip-flop samples the new one, and the edge is lost for good rather than delayed. The error is not noise-shaped, and at about 1 ps of window it is under 0.1 event in 100 clocks, so count_error cannot see it.
      - medium
      - Fixed. The first flip-flop of fdc_slice carries a clocked keeper that closes a latch around its output during the low clock phase only, so a marginal sample resolves before the next edge. Without the keeper a scratch sweep at tt left the sampled node 140 mV from mid-rail at the next edge for one offset. With it, every swept edge was counted exactly once at tt, ss_cold and ff_hot.
-     - fdc_aperture row aperture_misses at every corner (0.2 ps steps over 20 ps around each polarity's flip point)
+     - fdc_aperture row aperture_misses at every corner (101 edges of each polarity 0.2 ps apart, centred on that polarity's flip point)
    * - 3
      - Separate noise figures for each ring understate the differential noise. Noise from the dividers, Rd and the pair reaches the rings in antiphase, so two independent sources give 1.41 n where the difference carries 2 n, and shared bias noise is counted as differential when it should cancel.
      - medium
