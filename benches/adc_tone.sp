@@ -24,7 +24,7 @@ xdut vdd 0 vin vref ibias clk en fdc_a0 fdc_a1 fdc_a2 fdc_a3 fdc_a4 fdc_b0 fdc_b
 set wr_singlescale
 set wr_vecnames
 save v(xdut.clk_int) v(fdc_a0) v(fdc_a1) v(fdc_a2) v(fdc_a3) v(fdc_a4) v(fdc_b0) v(fdc_b1) v(fdc_b2) v(fdc_b3) v(fdc_b4)
-* 1720 clocks: 100 to settle, 64 words of 25, and a few to flush the decimator
+* 1715 clocks are read: 100 to settle, 64 words of 25, and a few to flush the decimator
 tran 200p 6.885u
 wrdata adc_tone v(xdut.clk_int) v(fdc_a0) v(fdc_a1) v(fdc_a2) v(fdc_a3) v(fdc_a4) v(fdc_b0) v(fdc_b1) v(fdc_b2) v(fdc_b3) v(fdc_b4)
 .endc

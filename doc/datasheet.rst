@@ -34,7 +34,7 @@ Ports
      - high runs both rings; low holds one tap of each ring low
    * - fdc_a0 to fdc_a4, fdc_b0 to fdc_b4
      - logic outputs
-     - FDC bits of rings A and B, valid from about 0.5 ns after the rising clock edge
+     - FDC bits of rings A and B, changing shortly after each rising clock edge and stable by its falling edge
    * - dout[12:0], dout_valid
      - decimator outputs
      - signed word, and a strobe high for one clock in 25
@@ -119,7 +119,7 @@ Performance
 
 Gain and offset are untrimmed. Full scale (0.4 V of input) gives about 1500 counts of word at Kv of 150 MHz/V and the word can never pass 3125. Gain spread and offset spread over mismatch are not measured yet.
 
-The bias and transconductor take about 1 us to settle from power-up, because pbias charges the tail gates from the 10 uA bias. No block in the IP is self-biased, and it contains no feedback amplifier.
+The bias and transconductor take about 1 us to settle from power-up, because pbias charges the tail gates from the 10 uA bias (front end alone, schematic, ``python3 sizing/frontend.py``). No block in the IP is self-biased, and it contains no feedback amplifier.
 
 Plots
 -----
