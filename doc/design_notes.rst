@@ -33,17 +33,17 @@ The first whole-circuit adc_dc runs (schematic) gave a least chord of 163.5 MHz/
 Restorer falling edge late at high supply
 -----------------------------------------
 
-With the plain cross-coupled PMOS pair of the plan, a tap-driven pull-down gated at 0.6 V could only win against a latch so weak that, at 1.98 V, the restored falling edge came out 1 to 2 ns after the rising one (ring block bench, ``python3 sizing/ring.py``). That asymmetry eats into the 4.1 ns shortest phase. Each latch PMOS now has an input-gated head PMOS in series, which weakens the side being pulled down, so the pull-downs need no extra width and both edges have about equal delay.
+With the plain cross-coupled PMOS pair of the plan, a tap-driven pull-down gated at 0.6 V could only win against a latch so weak that, at 1.98 V, the restored falling edge came out 1 to 2 ns after the rising one (a ring_core block bench in a scratch folder, not kept in the project). That asymmetry eats into the 4.1 ns shortest phase. Each latch PMOS now has an input-gated head PMOS in series, which weakens the side being pulled down, so the pull-downs need no extra width and both edges have about equal delay.
 
 Keeper slowed the first flip-flop
 ---------------------------------
 
-A first, always-on keeper of L = 1 um on the first TSPC flip-flop's output pushed clock-to-q at ss_cold to 840 ps (fdc_slice block bench). The keeper is now clocked, closing only during the low clock phase when the output stage is idle, and clock-to-q is 264 to 509 ps at ss_cold.
+A first, always-on keeper of L = 1 um on the first TSPC flip-flop's output pushed clock-to-q at ss_cold to 840 ps (an fdc_slice block bench in a scratch folder, not kept in the project). The keeper is now clocked, closing only during the low clock phase when the output stage is idle, and clock-to-q is 264 to 509 ps at ss_cold.
 
 Clock buffer too slow at ss_cold
 --------------------------------
 
-With a 20 um output PMOS the buffered clock rose in 111 ps at ss_cold into twenty flip-flops and the estimated wire, against a 100 ps budget. The output PMOS is now 28 um, and the rise is 81 ps.
+With a 20 um output PMOS the buffered clock rose in 111 ps at ss_cold into twenty flip-flops and the estimated wire, against a 100 ps budget (a clock_buffer block bench in a scratch folder, not kept in the project). The output PMOS is now 28 um, and the rise is 81 ps in the same bench.
 
 Aperture sweep needed a fine time step
 --------------------------------------
