@@ -6,9 +6,9 @@ Each entry is a failure met while the converter was designed, with its cause and
 Ring current followed the supply
 --------------------------------
 
-The first whole-circuit ring_supply run (schematic, tt models, ``signoff sim signoff/ringadc.toml ring_supply --corner tt``) moved both rings by +12.9 % at -40 C and +9.0 % at 125 C when vdd stepped from 1.62 to 1.98 V, against a limit of 2 %. The ring alone, with its current held, moved by -0.16 %. A DC run of the front end at 27 C showed the ring current rising from 19.3 to 21.8 uA, each tail unit by 3.5 % and each sink unit by 5.4 %. The fold branch carries 10 uA out of 50 uA, so any relative error between the sinks and the tails reaches the ring multiplied by about five. The uncascoded tails and the bias copies whose drains follow vdd were the cause.
+The first whole-circuit ring_supply run (schematic, tt models, ``signoff sim signoff/ringadc.toml ring_supply --corner tt``) moved both rings by +12.9 % at -40 C and +9.0 % at 125 C when vdd stepped from 1.62 to 1.98 V, against a limit of 2 %. The ring alone, with its current held, moved by -0.16 %. A scratch DC run of the front end at 27 C, not kept in the project, showed the ring current rising from 19.3 to 21.8 uA, each tail unit by 3.5 % and each sink unit by 5.4 %. The fold branch carries 10 uA out of 50 uA, so any relative error between the sinks and the tails reaches the ring multiplied by about five. The uncascoded tails and the bias copies whose drains follow vdd were the cause.
 
-DC runs of the front end alone then found five terms, in order of size. The copy of the replica current had its drain on a node that follows vdd while the sense diode's did not. The NMOS copy that sets pbias saw its drain move by 0.36 V. The tail units sat on different drain nodes, so their channel-length modulation differed. The fold cascode ran at its knee at 1.62 V. The replica bodies on vdd changed the replica's gain with the supply. The fix gives every tail unit its own lvt cascode, makes the pbias diode lvt so that its NMOS copy can be cascoded at 1.62 V, rebuilds the sink reference from cascoded tail units less a copy whose drain sits on a fixed node, holds the reference cascode's drain at the mid-scale pdiode voltage, and ties the replica bodies to their sources. The ring current at mid input now moves by at most 0.49 % between 1.62 and 1.98 V over tt, ss and ff models at -40 C and 125 C (front end alone, ring node held at 0.8 V, ``python3 sizing/frontend.py``), and ring_supply reads 0.07 % at -40 C and 0.21 % at 125 C (schematic, tt).
+Scratch DC runs of the front end alone then found five terms, in order of size. The copy of the replica current had its drain on a node that follows vdd while the sense diode's did not. The NMOS copy that sets pbias saw its drain move by 0.36 V. The tail units sat on different drain nodes, so their channel-length modulation differed. The fold cascode ran at its knee at 1.62 V. The replica bodies on vdd changed the replica's gain with the supply. The fix gives every tail unit its own lvt cascode, makes the pbias diode lvt so that its NMOS copy can be cascoded at 1.62 V, rebuilds the sink reference from cascoded tail units less a copy whose drain sits on a fixed node, holds the reference cascode's drain at the mid-scale pdiode voltage, and ties the replica bodies to their sources. The ring current at mid input now moves by at most 0.49 % between 1.62 and 1.98 V over tt, ss and ff models at -40 C and 125 C (front end alone, ring node held at 0.8 V, ``python3 sizing/frontend.py``), and ring_supply reads 0.07 % at -40 C and 0.21 % at 125 C (schematic, tt).
 
 Supply step measured an unsettled front end
 -------------------------------------------
