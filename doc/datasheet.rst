@@ -117,7 +117,7 @@ Performance
      -
      - adc_tone
 
-Gain and offset are untrimmed. Full scale (0.4 V of input) gives about 1500 counts of word at Kv of 150 MHz/V and the word can never pass 3125. Gain spread and offset spread over mismatch are not measured yet.
+Gain and offset are untrimmed. The -1 dBFS tone at tt peaks at 1564 counts of word (adc_tone, schematic), so full scale (0.2 V either side of the reference) reads about 1760 counts. With the decimator's gain of 625 the word can never pass 3125. Gain spread and offset spread over mismatch are not measured yet.
 
 The bias and transconductor take about 1 us to settle from power-up, because pbias charges the tail gates from the 10 uA bias (front end alone, schematic, ``python3 sizing/frontend.py``). No block in the IP is self-biased, and it contains no feedback amplifier.
 

@@ -49,3 +49,8 @@ Aperture sweep needed a fine time step
 --------------------------------------
 
 At a 50 ps step limit the fdc_aperture sweep at ss_cold saw rising tap edges 22 to 33 ps after the clock caught by their own clock, which made a false second aperture and moved the flip point by about 9 ps. At 20 ps the flip point still moved by 2.5 ps. The bench runs at a 10 ps step, where the sweep is monotone and agrees with a separate sweep within 1.5 ps, and costs about 9 CPU minutes a corner.
+
+Input pair in triode at ff_hot
+------------------------------
+
+With each lvt pair device's body tied to its own source, the sources sat at 0.50 V at ff_hot against fold nodes at 0.46 V, so the pair ran in triode and ring A's current span fell to about 3.8 uA against 26.8 uA (a front-end sweep in a scratch folder, not kept in the project). The pair bodies now go to vdd. The body effect lifts the sources clear of the fold nodes at every corner. Because the body and the sinks' conductance take part of the steered current, Rd was then set from the swept span (3.87 kOhm) rather than from 10 kOhm less 2/gm.

@@ -28,7 +28,7 @@ First review
    * - 3
      - Transconductor region does not fit Rd. Rd of 8 kOhm leaves 2/gm = 2 kOhm, a gm/ID of 25 at 40 uA and a W/L of about 1800.
      - medium
-     - gm/ID of about 15 from the table, and Rd = 10 kOhm - 2/gm.
+     - gm/ID of about 15 from the table, and Rd = 10 kOhm - 2/gm. With the pair bodies on vdd, which the ff_hot headroom needed, Rd was then set from the swept span to 3.87 kOhm.
      - the sizes printed by sizing/frontend.py; adc_dc row kv
    * - 4
      - Decimator setup fails at 250 MHz. At ss_n40C_1v60 with a 5% derate about 2.7 ns is left for logic, against 4.8 ns for popcount, subtraction and a 13-bit addition in one cycle.

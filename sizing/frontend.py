@@ -113,6 +113,7 @@ def choose_sizes():
     print("  bias: 10 uA units throughout; nmos copies that feed pmos diodes sit under lvt cascodes gated by nbias; "
           "p2 gate from a p2 replica over a triode pfet (w=4 l=2), ncas from a cascode replica over a sink-like nfet")
 
+
 def bench(corner, analysis):
     includes = "\n".join(f".include {ROOT / 'spice' / block}.spice" for block in BLOCKS)
     loads = "".join(LOAD.format(ring=ring, k=k) for ring in "ab" for k in range(2))
