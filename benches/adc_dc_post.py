@@ -9,6 +9,7 @@ from ringadc.records import read_wrdata, setting
 LEVELS = ("0.6", "0.7", "0.8", "0.9", "1.0")
 FIRST_CLOCK = 12
 CLOCKS = 100
+REFERENCE = 0.8
 
 
 def main():
@@ -27,12 +28,10 @@ def main():
             print(f"vring_{ring}_{level.replace('.', 'p')} = {node.mean():.4f}")
             print(f"f_{ring}_{level.replace('.', 'p')}_mhz = {point[f'f_{ring}'] / 1e6:.3f}")
         point["phase"] = min(converter.ring_shortest_phase(record, ring, vdd, span) for ring in converter.RINGS)
-        supplies = {"v(vdd)": "i(vvdd)", "v(vin_source)": "i(vvin)", "v(vref)": "i(vvref)"}
-        record["v(vdd)"] = record["time"] * 0 + vdd
-        record["v(vref)"] = record["time"] * 0 + 0.8
+        supplies = {"i(vvdd)": vdd, "i(vvin)": "v(vin_source)", "i(vvref)": REFERENCE}
         point["power"] = converter.mean_power(record, supplies, span.start, span.stop)
         points[float(level)] = point
-    for name, value in converter.dc_figures(points, vdd).items():
+    for name, value in converter.dc_figures(points).items():
         print(f"{name} = {value:.6g}")
 
 

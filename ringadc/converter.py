@@ -56,20 +56,21 @@ def ring_shortest_phase(record, ring, vdd, span, tap="v(xdut.tap_{ring}{tap})"):
 def mean_power(record, supplies, start, stop):
     """Mean power delivered by the named sources over (start, stop].
 
-    supplies maps a voltage vector to the current vector of the source that drives it. ngspice gives a
-    source's current flowing into its positive node, so delivered power is -v * i.
+    supplies maps the current vector of each source to its voltage, a vector name or a fixed level in
+    volts. ngspice gives a source's current flowing into its positive node, so delivered power is -v * i.
     """
     time = record["time"]
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
         raise counting.MeasureError("the power window holds fewer than two samples")
     power = np.zeros(np.count_nonzero(inside))
-    for voltage, current in supplies.items():
-        power += -record[voltage][inside] * record[current][inside]
+    for current, voltage in supplies.items():
+        level = record[voltage][inside] if isinstance(voltage, str) else voltage
+        power += -level * record[current][inside]
     return float(np.trapezoid(power, time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
-def dc_figures(points, vdd):
+def dc_figures(points):
     """Figures of the DC bench from per-input results.
 
     points maps each input voltage to a dict with f_a, f_b (Hz), count_a, count_b, edges_a, edges_b,

@@ -116,7 +116,7 @@ def test_dc_figures_known_answer():
     points = {0.6: dc_point(20e6, 90e6, count_a=80, count_b=360, phase=4.5e-9, power=0.9e-3),
               0.8: dc_point(55e6, 55e6, count_a=220, count_b=220, phase=6e-9, power=1.0e-3),
               1.0: dc_point(90e6, 20e6, count_a=360, count_b=81, edges_b=80, phase=4.2e-9, power=1.1e-3)}
-    figures = dc_figures(points, 1.8)
+    figures = dc_figures(points)
     assert figures["kv_mhz_per_v"] == pytest.approx(175.0)
     assert figures["fmax_mhz"] == pytest.approx(90.0)
     assert figures["fmin_mhz"] == pytest.approx(20.0)
@@ -134,7 +134,7 @@ def test_dc_figures_pick_worst_ring(worse):
         slow = {"a": (20e6, 60e6, 90e6), "b": (90e6, 50e6, 20e6)}
     errors = {"a": dict(count_a=303, edges_a=300), "b": dict(count_b=196, edges_b=200)}[worse]
     points = {v: dc_point(slow["a"][k], slow["b"][k], **(errors if k == 1 else {})) for k, v in enumerate((0.6, 0.8, 1.0))}
-    figures = dc_figures(points, 1.8)
+    figures = dc_figures(points)
     assert figures["kv_mhz_per_v"] == pytest.approx(150.0)
     assert figures["count_error"] == (3 if worse == "a" else 4)
 
@@ -142,9 +142,9 @@ def test_dc_figures_pick_worst_ring(worse):
 def test_mean_power_sign_and_scale():
     from ringadc.converter import mean_power
     time = np.linspace(0, 10e-9, 101)
-    record = {"time": time, "v(vdd)": np.full_like(time, 1.8), "i(vvdd)": np.full_like(time, -0.5e-3),
+    record = {"time": time, "i(vvdd)": np.full_like(time, -0.5e-3),
               "v(vin)": np.full_like(time, 1.0), "i(vvin)": np.full_like(time, -0.1e-3)}
-    power = mean_power(record, {"v(vdd)": "i(vvdd)", "v(vin)": "i(vvin)"}, 0, 10e-9)
+    power = mean_power(record, {"i(vvdd)": 1.8, "i(vvin)": "v(vin)"}, 0, 10e-9)
     assert power == pytest.approx(1.0e-3)
 
 
