@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ringadc.toml
 BUILD := build
 
-.PHONY: all tables rtl test signoff tone plots check clean
+.PHONY: all tables rtl test signoff tone crossings mismatch tone-corners layout plots check clean
 
 all: rtl
 
@@ -31,6 +31,23 @@ signoff: rtl
 # the whole converter on transistors at the typical corner, with a tone
 tone:
 	signoff sim $(CONFIG) adc_tone --corner tt
+
+# runs outside CI, each kept as a table in doc/results with its failures
+# CROSSINGS=ss_hot,ff_cold BENCHES=adc_dc runs a subset, and TABLE=FILE puts the table elsewhere
+crossings:
+	CROSSINGS="$(CROSSINGS)" BENCHES="$(BENCHES)" TABLE="$(TABLE)" $(PYTHON) tools/crossings.py
+
+mismatch:
+	TABLE="$(TABLE)" $(PYTHON) tools/mismatch.py
+
+# CORNERS=ss_cold runs one of the two
+tone-corners:
+	CORNERS="$(CORNERS)" TABLE="$(TABLE)" $(PYTHON) tools/tone_corners.py
+
+# ring_core drawing and its picture (needs gdstk)
+layout:
+	mkdir -p $(BUILD)/layout
+	$(PYTHON) layout/ring_core.py
 
 # datasheet plots from the last sign-off run (needs matplotlib)
 plots:

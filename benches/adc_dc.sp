@@ -8,7 +8,8 @@ adc_dc: whole converter at five DC inputs
 vvdd vdd 0 {vdd}
 vvin vin_source 0 {vin_level}
 rvin vin_source vin 200
-vvref vref 0 0.8
+vvref vref_source 0 0.8
+rvref vref_source vref 100
 iibias vdd ibias 10u
 vclk clk_source 0 pulse(0 {vdd} 2n 200p 200p 1.8n 4n)
 rclk clk_source clk 50
@@ -22,7 +23,7 @@ xdut vdd 0 vin vref ibias clk en fdc_a0 fdc_a1 fdc_a2 fdc_a3 fdc_a4 fdc_b0 fdc_b
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vin_source) i(vvdd) i(vvin) i(vvref) v(xdut.clk_int)
+save v(vin_source) v(vref_source) i(vvdd) i(vvin) i(vvref) v(xdut.clk_int)
 + v(fdc_a0) v(fdc_a1) v(fdc_a2) v(fdc_a3) v(fdc_a4) v(fdc_b0) v(fdc_b1) v(fdc_b2) v(fdc_b3) v(fdc_b4)
 + v(xdut.tap_a0) v(xdut.tap_a1) v(xdut.tap_a2) v(xdut.tap_a3) v(xdut.tap_a4)
 + v(xdut.tap_b0) v(xdut.tap_b1) v(xdut.tap_b2) v(xdut.tap_b3) v(xdut.tap_b4)
@@ -31,7 +32,7 @@ foreach level 0.6 0.7 0.8 0.9 1.0
   alterparam vin_level = $level
   reset
   tran 200p 460n
-  wrdata adc_dc_$level v(vin_source) i(vvdd) i(vvin) i(vvref) v(xdut.clk_int)
+  wrdata adc_dc_$level v(vin_source) v(vref_source) i(vvdd) i(vvin) i(vvref) v(xdut.clk_int)
   + v(fdc_a0) v(fdc_a1) v(fdc_a2) v(fdc_a3) v(fdc_a4) v(fdc_b0) v(fdc_b1) v(fdc_b2) v(fdc_b3) v(fdc_b4)
   + v(xdut.tap_a0) v(xdut.tap_a1) v(xdut.tap_a2) v(xdut.tap_a3) v(xdut.tap_a4)
   + v(xdut.tap_b0) v(xdut.tap_b1) v(xdut.tap_b2) v(xdut.tap_b3) v(xdut.tap_b4)

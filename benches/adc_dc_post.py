@@ -9,7 +9,6 @@ from ringadc.records import read_wrdata, setting
 LEVELS = ("0.6", "0.7", "0.8", "0.9", "1.0")
 FIRST_CLOCK = 12
 CLOCKS = 100
-REFERENCE = 0.8
 
 
 def main():
@@ -28,7 +27,8 @@ def main():
             print(f"vring_{ring}_{level.replace('.', 'p')} = {node.mean():.4f}")
             print(f"f_{ring}_{level.replace('.', 'p')}_mhz = {point[f'f_{ring}'] / 1e6:.3f}")
         point["phase"] = min(converter.ring_shortest_phase(record, ring, vdd, span) for ring in converter.RINGS)
-        supplies = {"i(vvdd)": vdd, "i(vvin)": "v(vin_source)", "i(vvref)": REFERENCE}
+        # vin and vref deliver power at their sources, ahead of their series resistors
+        supplies = {"i(vvdd)": vdd, "i(vvin)": "v(vin_source)", "i(vvref)": "v(vref_source)"}
         point["power"] = converter.mean_power(record, supplies, span.start, span.stop)
         points[float(level)] = point
     for name, value in converter.dc_figures(points).items():

@@ -9,7 +9,8 @@ adc_tone: whole converter with a -1 dBFS tone in bin 3, decimated by the RTL aft
 vvdd vdd 0 {vdd}
 vvin vin_source 0 sin(0.8 {amplitude} {tone})
 rvin vin_source vin 200
-vvref vref 0 0.8
+vvref vref_source 0 0.8
+rvref vref_source vref 100
 iibias vdd ibias 10u
 vclk clk_source 0 pulse(0 {vdd} 2n 200p 200p 1.8n 4n)
 rclk clk_source clk 50

@@ -8,7 +8,8 @@ ring_startup: both rings from enable to full swing at the ends of the input rang
 vvdd vdd 0 {vdd}
 vvin vin_source 0 {vin_level}
 rvin vin_source vin 200
-vvref vref 0 0.8
+vvref vref_source 0 0.8
+rvref vref_source vref 100
 iibias vdd ibias 10u
 vclk clk_source 0 pulse(0 {vdd} 2n 200p 200p 1.8n 4n)
 rclk clk_source clk 50

@@ -9,7 +9,8 @@ ring_supply: ring frequencies at mid input with the supply stepped from its low 
 vvdd vdd 0 {supply}
 vvin vin_source 0 0.8
 rvin vin_source vin 200
-vvref vref 0 0.8
+vvref vref_source 0 0.8
+rvref vref_source vref 100
 iibias vdd ibias 10u
 vclk clk_source 0 pulse(0 {supply} 2n 200p 200p 1.8n 4n)
 rclk clk_source clk 50

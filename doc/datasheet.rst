@@ -22,7 +22,7 @@ Ports
      - monitored rail, 0.6 to 1.0 V, through up to 200 ohm; loads it with about 30 kOhm
    * - vref
      - analog input
-     - 0.8 V mid-scale reference; loads it with 30 kOhm and the fold reference string
+     - 0.8 V mid-scale reference, through up to 100 ohm; loads it with 30 kOhm and the fold reference string
    * - ibias
      - bias input
      - 10 uA forced into the pin

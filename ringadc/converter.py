@@ -1,4 +1,4 @@
-"""Converter figures from the whole-circuit records: ring frequencies, FDC counts, edges and power."""
+"""Converter figures from the whole-circuit records: ring frequencies, FDC counts, edges, power and the DC fit."""
 
 import dataclasses
 
@@ -8,6 +8,9 @@ from . import counting
 
 RINGS = ("a", "b")
 TAPS = 5
+REFERENCE = 0.8
+FULL_SCALE = 0.2
+TONE_AMPLITUDE = FULL_SCALE * 10 ** (-1 / 20)
 
 
 @dataclasses.dataclass
@@ -70,26 +73,97 @@ def mean_power(record, supplies, start, stop):
     return float(np.trapezoid(power, time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+def series(points, name):
+    """One named figure from each point, in rising order of input; every one must be there and finite."""
+    values = []
+    for level in sorted(points):
+        value = points[level].get(name)
+        if value is None or not np.isfinite(value):
+            raise counting.MeasureError(f"the point at {level} V has no finite {name}")
+        values.append(float(value))
+    return values
+
+
+def tuning_figures(points):
+    """Kv of each ring and the frequency range, from f_a and f_b (Hz) at each input.
+
+    Ring A must rise with the input and ring B fall.
+    """
+    if len(points) < 2:
+        raise counting.MeasureError("a tuning curve needs two or more inputs")
+    inputs = sorted(points)
+    f_a, f_b = series(points, "f_a"), series(points, "f_b")
+    kv_a = counting.least_chord(inputs, f_a, +1)
+    kv_b = counting.least_chord(inputs, f_b, -1)
+    return {
+        "kv_mhz_per_v": min(kv_a, kv_b) / 1e6,
+        "kv_a_mhz_per_v": kv_a / 1e6,
+        "kv_b_mhz_per_v": kv_b / 1e6,
+        "fmax_mhz": max(f_a + f_b) / 1e6,
+        "fmin_mhz": min(f_a + f_b) / 1e6,
+    }
+
+
+def tuning_fit(inputs, values, centre=REFERENCE, degree=4):
+    """Polynomial coefficients of values against (input - centre), lowest power first."""
+    inputs, values = np.asarray(inputs, float), np.asarray(values, float)
+    if inputs.ndim != 1 or inputs.shape != values.shape:
+        raise counting.MeasureError("the fit needs one value for each input")
+    if inputs.size < degree + 1:
+        raise counting.MeasureError(f"a fit of degree {degree} needs {degree + 1} or more inputs, {inputs.size} given")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(values))):
+        raise counting.MeasureError("the fit was given a value that is not finite")
+    order = np.argsort(inputs)
+    if np.any(np.diff(inputs[order]) <= 0):
+        raise counting.MeasureError("the fit was given two points at one input")
+    return np.polynomial.polynomial.polyfit(inputs[order] - centre, values[order], degree)
+
+
+def fit_harmonics(coefficients, amplitude):
+    """Second and third harmonic in dBc of a fit of degree 4 driven by amplitude * cos(wt)."""
+    if len(coefficients) != 5:
+        raise counting.MeasureError(f"the harmonics need a fit of degree 4, not {len(coefficients) - 1}")
+    c0, c1, c2, c3, c4 = coefficients
+    first = c1 * amplitude + 0.75 * c3 * amplitude ** 3
+    second = (c2 * amplitude ** 2 + c4 * amplitude ** 4) / 2
+    third = c3 * amplitude ** 3 / 4
+    if first == 0:
+        raise counting.MeasureError("the fit has no fundamental")
+    return 20 * np.log10(abs(second / first)), 20 * np.log10(abs(third / first))
+
+
+def fit_zero(coefficients, low, high):
+    """The real root of the fit inside [low, high] nearest zero."""
+    roots = np.polynomial.polynomial.polyroots(coefficients)
+    real = roots[np.abs(roots.imag) < 1e-9].real
+    inside = real[(real >= low) & (real <= high)]
+    if inside.size == 0:
+        raise counting.MeasureError(f"the fit does not cross zero between {low:g} and {high:g}")
+    return float(inside[np.argmin(np.abs(inside))])
+
+
 def dc_figures(points):
     """Figures of the DC bench from per-input results.
 
     points maps each input voltage to a dict with f_a, f_b (Hz), count_a, count_b, edges_a, edges_b,
     phase (s) and power (W). Ring A must rise with the input and ring B fall.
     """
-    if len(points) < 2:
-        raise counting.MeasureError("the DC bench needs two or more inputs")
+    figures = tuning_figures(points)
     inputs = sorted(points)
-    f_a = [points[v]["f_a"] for v in inputs]
-    f_b = [points[v]["f_b"] for v in inputs]
-    kv = min(counting.least_chord(inputs, f_a, +1), counting.least_chord(inputs, f_b, -1))
-    difference = [points[v]["count_a"] - points[v]["count_b"] for v in inputs]
-    errors = [abs(points[v][f"count_{ring}"] - points[v][f"edges_{ring}"]) for v in inputs for ring in RINGS]
-    return {
-        "kv_mhz_per_v": kv / 1e6,
-        "fmax_mhz": max(f_a + f_b) / 1e6,
-        "fmin_mhz": min(f_a + f_b) / 1e6,
+    difference = np.subtract(series(points, "f_a"), series(points, "f_b"))
+    coefficients = tuning_fit(inputs, difference)
+    hd2, hd3 = fit_harmonics(coefficients, TONE_AMPLITUDE)
+    offset = fit_zero(coefficients, inputs[0] - REFERENCE, inputs[-1] - REFERENCE)
+    counts = {name: series(points, name) for name in ("count_a", "count_b", "edges_a", "edges_b")}
+    errors = [abs(count - edges) for ring in RINGS for count, edges in zip(counts[f"count_{ring}"], counts[f"edges_{ring}"])]
+    span = np.subtract(counts["count_a"], counts["count_b"])
+    return figures | {
+        "gain_mhz_per_v": coefficients[1] / 1e6,
+        "offset_mv": offset * 1e3,
+        "hd2_fit_dbc": hd2,
+        "hd3_fit_dbc": hd3,
         "count_error": max(errors),
-        "span_counts": difference[-1] - difference[0],
-        "shortest_phase_ns": min(points[v]["phase"] for v in inputs) * 1e9,
-        "power_mw": max(points[v]["power"] for v in inputs) * 1e3,
+        "span_counts": span[-1] - span[0],
+        "shortest_phase_ns": min(series(points, "phase")) * 1e9,
+        "power_mw": max(series(points, "power")) * 1e3,
     }

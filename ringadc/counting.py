@@ -73,7 +73,11 @@ def least_chord(inputs, frequencies, sign=+1):
     inputs, frequencies = np.asarray(inputs, float), np.asarray(frequencies, float)
     if inputs.size < 2 or inputs.size != frequencies.size:
         raise MeasureError("a tuning curve needs two or more points, one frequency for each input")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(frequencies))):
+        raise MeasureError("a tuning curve holds a value that is not finite")
     order = np.argsort(inputs)
+    if np.any(np.diff(inputs[order]) <= 0):
+        raise MeasureError("a tuning curve holds two points at one input")
     slopes = np.diff(frequencies[order]) / np.diff(inputs[order])
     return float(np.min(sign * slopes))
 

@@ -76,6 +76,15 @@ def test_least_chord_signed_for_falling_ring():
     assert counting.least_chord(inputs, [80e6, 50e6, 10e6], sign=+1) == pytest.approx(-200e6)
 
 
+def test_least_chord_refuses_garbled_curve():
+    with pytest.raises(counting.MeasureError, match="not finite"):
+        counting.least_chord([0.6, 0.8, 1.0], [10e6, float("nan"), 90e6])
+    with pytest.raises(counting.MeasureError, match="one input"):
+        counting.least_chord([0.6, 0.8, 0.8], [10e6, 50e6, 90e6])
+    with pytest.raises(counting.MeasureError):
+        counting.least_chord([0.6], [10e6])
+
+
 def test_settle_time_after_slow_start():
     time = np.arange(0, 200e-9, 1e-12)
     period = np.where(time < 30e-9, 20e-9, 10e-9)
@@ -103,40 +112,6 @@ def test_record_without_asked_vector_fails(tmp_path):
     assert read_wrdata(path)["v(tap_a0)"].tolist() == [0, 1.8, 0]
     with pytest.raises(RecordError, match="v\\(tap_b0\\)"):
         read_wrdata(path, ["v(tap_b0)"])
-
-
-def dc_point(f_a, f_b, count_a=300, count_b=200, edges_a=None, edges_b=None, phase=5e-9, power=1e-3):
-    edges_a = count_a if edges_a is None else edges_a
-    edges_b = count_b if edges_b is None else edges_b
-    return dict(f_a=f_a, f_b=f_b, count_a=count_a, count_b=count_b, edges_a=edges_a, edges_b=edges_b, phase=phase, power=power)
-
-
-def test_dc_figures_known_answer():
-    from ringadc.converter import dc_figures
-    points = {0.6: dc_point(20e6, 90e6, count_a=80, count_b=360, phase=4.5e-9, power=0.9e-3),
-              0.8: dc_point(55e6, 55e6, count_a=220, count_b=220, phase=6e-9, power=1.0e-3),
-              1.0: dc_point(90e6, 20e6, count_a=360, count_b=81, edges_b=80, phase=4.2e-9, power=1.1e-3)}
-    figures = dc_figures(points)
-    assert figures["kv_mhz_per_v"] == pytest.approx(175.0)
-    assert figures["fmax_mhz"] == pytest.approx(90.0)
-    assert figures["fmin_mhz"] == pytest.approx(20.0)
-    assert figures["span_counts"] == (360 - 81) - (80 - 360)
-    assert figures["count_error"] == 1
-    assert figures["shortest_phase_ns"] == pytest.approx(4.2)
-    assert figures["power_mw"] == pytest.approx(1.1)
-
-
-@pytest.mark.parametrize("worse", ["a", "b"])
-def test_dc_figures_pick_worst_ring(worse):
-    from ringadc.converter import dc_figures
-    slow = {"a": (20e6, 50e6, 90e6), "b": (90e6, 60e6, 20e6)}
-    if worse == "b":
-        slow = {"a": (20e6, 60e6, 90e6), "b": (90e6, 50e6, 20e6)}
-    errors = {"a": dict(count_a=303, edges_a=300), "b": dict(count_b=196, edges_b=200)}[worse]
-    points = {v: dc_point(slow["a"][k], slow["b"][k], **(errors if k == 1 else {})) for k, v in enumerate((0.6, 0.8, 1.0))}
-    figures = dc_figures(points)
-    assert figures["kv_mhz_per_v"] == pytest.approx(150.0)
-    assert figures["count_error"] == (3 if worse == "a" else 4)
 
 
 def test_mean_power_sign_and_scale():

@@ -1,0 +1,161 @@
+import numpy as np
+import pytest
+
+from ringadc import converter
+from ringadc.converter import dc_figures, fit_harmonics, fit_zero, tuning_figures, tuning_fit
+from ringadc.counting import MeasureError
+
+INPUTS = (0.6, 0.7, 0.8, 0.9, 1.0)
+AMPLITUDE = 0.2 * 10 ** (-1 / 20)
+
+
+def dc_point(f_a, f_b, count_a=300, count_b=200, edges_a=None, edges_b=None, phase=5e-9, power=1e-3):
+    edges_a = count_a if edges_a is None else edges_a
+    edges_b = count_b if edges_b is None else edges_b
+    return dict(f_a=f_a, f_b=f_b, count_a=count_a, count_b=count_b, edges_a=edges_a, edges_b=edges_b, phase=phase, power=power)
+
+
+def rings_from_difference(coefficients, common=55e6, bend=5e6):
+    """Points whose f_a - f_b follows the polynomial in (vin - 0.8), with an even common term that cancels."""
+    points = {}
+    for level in INPUTS:
+        x = level - 0.8
+        difference = np.polynomial.polynomial.polyval(x, coefficients)
+        middle = common + bend * x ** 2
+        points[level] = dc_point(middle + difference / 2, middle - difference / 2)
+    return points
+
+
+def harmonics_by_fft(coefficients, amplitude, size=64):
+    theta = 2 * np.pi * np.arange(size) / size
+    lines = np.abs(np.fft.rfft(np.polynomial.polynomial.polyval(amplitude * np.cos(theta), coefficients)))
+    return 20 * np.log10(lines[2] / lines[1]), 20 * np.log10(lines[3] / lines[1])
+
+
+# second and fourth order of one size at -1 dBFS, so a lost term or sign moves hd2 by tens of dB
+BENT = [-1.5e6, 340e6, 10e6, -1.5e9, 300e6]
+
+
+def test_dc_figures_known_answer():
+    levels = dict(zip(INPUTS, [(20e6, 90e6, 80, 360, 4.5e-9, 0.9e-3), (38e6, 73e6, 150, 290, 5e-9, 0.95e-3),
+                               (55e6, 55e6, 220, 220, 6e-9, 1.0e-3), (73e6, 38e6, 290, 150, 5e-9, 1.05e-3),
+                               (90e6, 20e6, 360, 81, 4.2e-9, 1.1e-3)]))
+    points = {level: dc_point(f_a, f_b, count_a=a, count_b=b, phase=phase, power=power)
+              for level, (f_a, f_b, a, b, phase, power) in levels.items()}
+    points[1.0]["edges_b"] = 80
+    figures = dc_figures(points)
+    assert figures["kv_mhz_per_v"] == pytest.approx(170.0)
+    assert figures["fmax_mhz"] == pytest.approx(90.0)
+    assert figures["fmin_mhz"] == pytest.approx(20.0)
+    assert figures["span_counts"] == (360 - 81) - (80 - 360)
+    assert figures["count_error"] == 1
+    assert figures["shortest_phase_ns"] == pytest.approx(4.2)
+    assert figures["power_mw"] == pytest.approx(1.1)
+    assert figures["offset_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_fit_passes_through_every_point():
+    points = rings_from_difference(BENT)
+    difference = [points[level]["f_a"] - points[level]["f_b"] for level in INPUTS]
+    assert tuning_fit(INPUTS, difference) == pytest.approx(BENT, rel=1e-6)
+    assert tuning_fit(INPUTS[::-1], difference[::-1]) == pytest.approx(BENT, rel=1e-6)
+
+
+def test_fit_figures_known_answer():
+    hd2, hd3 = harmonics_by_fft(BENT, AMPLITUDE)
+    figures = dc_figures(rings_from_difference(BENT))
+    assert figures["gain_mhz_per_v"] == pytest.approx(340.0, rel=1e-6)
+    assert figures["hd2_fit_dbc"] == pytest.approx(hd2, abs=0.01)
+    assert figures["hd3_fit_dbc"] == pytest.approx(hd3, abs=0.01)
+    # by hand: fundamental 60.61e6 - 6.37e6, second 0.159e6 + 0.151e6, third 2.12e6
+    assert figures["hd2_fit_dbc"] == pytest.approx(-44.85, abs=0.05)
+    assert figures["hd3_fit_dbc"] == pytest.approx(-28.15, abs=0.05)
+
+
+def test_swapped_rings_turn_the_gain():
+    points = rings_from_difference(BENT)
+    swapped = {level: dc_point(point["f_b"], point["f_a"]) for level, point in points.items()}
+    figures = dc_figures(swapped)
+    assert figures["gain_mhz_per_v"] == pytest.approx(-340.0, rel=1e-6)
+    assert figures["kv_mhz_per_v"] < 0
+
+
+@pytest.mark.parametrize("root", [0.004, -0.004])
+def test_offset_sign(root):
+    # k (x - root)(1 + x^2), one real root
+    coefficients = 340e6 * np.array([-root, 1.0, -root, 1.0, 0.0])
+    figures = dc_figures(rings_from_difference(coefficients))
+    assert figures["offset_mv"] == pytest.approx(root * 1e3, abs=1e-6)
+    assert figures["gain_mhz_per_v"] == pytest.approx(340.0, rel=1e-6)
+
+
+def test_offset_takes_the_root_nearest_mid_scale():
+    # roots at -0.15, +0.01 and +0.12
+    coefficients = np.polynomial.polynomial.polyfromroots([-0.15, 0.01, 0.12])
+    assert fit_zero(coefficients, -0.2, 0.2) == pytest.approx(0.01)
+    assert fit_zero(-coefficients, -0.2, 0.2) == pytest.approx(0.01)
+    assert fit_zero(coefficients, -0.2, 0.0) == pytest.approx(-0.15)
+
+
+def test_offset_outside_the_inputs_fails():
+    with pytest.raises(MeasureError, match="does not cross zero"):
+        fit_zero([100e6, 340e6, 0, 0, 0], -0.2, 0.2)
+
+
+@pytest.mark.parametrize("worse", ["a", "b"])
+def test_worst_ring_picked(worse):
+    steep = (20e6, 40e6, 60e6, 80e6, 100e6)
+    shallow = (20e6, 40e6, 55e6, 75e6, 95e6)
+    rising, falling = (shallow, steep) if worse == "a" else (steep, shallow)
+    points = {level: dc_point(rising[k], falling[::-1][k]) for k, level in enumerate(INPUTS)}
+    figures = tuning_figures(points)
+    assert figures["kv_mhz_per_v"] == pytest.approx(150.0)
+    assert figures["kv_a_mhz_per_v"] == pytest.approx(150.0 if worse == "a" else 200.0)
+    assert figures["kv_b_mhz_per_v"] == pytest.approx(200.0 if worse == "a" else 150.0)
+    assert dc_figures(points)["kv_mhz_per_v"] == pytest.approx(150.0)
+
+
+@pytest.mark.parametrize("worse", ["a", "b"])
+def test_worst_count_error_picked(worse):
+    points = rings_from_difference(BENT)
+    points[0.8] |= dict(count_a=303, edges_a=300) if worse == "a" else dict(count_b=196, edges_b=200)
+    assert dc_figures(points)["count_error"] == (3 if worse == "a" else 4)
+
+
+def test_harmonics_need_a_fundamental():
+    with pytest.raises(MeasureError, match="fundamental"):
+        fit_harmonics([1e6, 0.0, 5e6, 0.0, 1e6], AMPLITUDE)
+    with pytest.raises(MeasureError, match="degree 4"):
+        fit_harmonics([1e6, 340e6, 5e6, 0.0], AMPLITUDE)
+
+
+def test_too_few_inputs_fail():
+    points = rings_from_difference(BENT)
+    del points[0.7]
+    with pytest.raises(MeasureError, match="degree 4"):
+        dc_figures(points)
+
+
+@pytest.mark.parametrize("name", ["f_a", "f_b", "count_b", "power"])
+def test_garbled_point_fails(name):
+    points = rings_from_difference(BENT)
+    points[0.9][name] = float("nan")
+    with pytest.raises(MeasureError, match=name):
+        dc_figures(points)
+    del points[0.9][name]
+    with pytest.raises(MeasureError, match=name):
+        dc_figures(points)
+
+
+def test_fit_refuses_garbled_inputs():
+    with pytest.raises(MeasureError, match="one input"):
+        tuning_fit([0.6, 0.7, 0.8, 0.8, 1.0], [1, 2, 3, 4, 5])
+    with pytest.raises(MeasureError, match="not finite"):
+        tuning_fit([0.6, 0.7, float("nan"), 0.9, 1.0], [1, 2, 3, 4, 5])
+    with pytest.raises(MeasureError, match="one value for each input"):
+        tuning_fit(INPUTS, [1, 2, 3, 4])
+
+
+def test_tone_is_minus_1_dbfs_of_0p2_volt():
+    assert converter.REFERENCE == 0.8
+    assert converter.TONE_AMPLITUDE == pytest.approx(0.17825, abs=1e-5)

@@ -5,7 +5,7 @@ eurhythm-ringadc is a supply-droop digitizer IP for SKY130. It watches a process
 ```
  vin --200R--> divider --va--+                       +--> ring_core A --> 5 restored taps --> fdc_slice x5 --> fdc_a[4:0] --+
                              +--> transconductor ----+                                                                      +--> decimator --> dout[12:0], dout_valid
- vref -------> divider --vb--+    (split-source pair,+--> ring_core B --> 5 restored taps --> fdc_slice x5 --> fdc_b[4:0] --+
+ vref --100R-> divider --vb--+    (split-source pair,+--> ring_core B --> 5 restored taps --> fdc_slice x5 --> fdc_b[4:0] --+
                                    fold, 1/Rd fold reference)
  ibias --> bias_mirror --> tail, fold and cascode biases        clk --> clock_buffer --> 20 TSPC flip-flops;  en --> ring_core
 ```
@@ -43,6 +43,16 @@ The tests, then the sign-off run (this is what CI runs):
 
     make check
 
+Three longer runs are kept out of CI. Each writes a table to doc/results, whose first line names the command that made it, and a run that fails stays in its table as failed.
+
+| Command | Runs | Table |
+|---|---|---|
+| `make crossings` | adc_dc, ring_supply, ring_startup, fdc_aperture and core_dc at six crossings of process, supply, temperature and passives outside the locked corners, four runs at a time | crossings.csv |
+| `make mismatch` | adc_dc at tt without mismatch and with eight fixed-seed samples | mismatch.csv |
+| `make tone-corners` | adc_tone at ss_cold and ff_hot | tone_corners.csv |
+
+`CROSSINGS=ss_hot,ff_cold BENCHES=adc_dc` picks a subset of the crossings, and `CORNERS=ss_cold` one corner of the tone run. The crossing configurations are generated under build/crossings from the ones in signoff/, because CI runs every configuration in signoff/.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines, which judges every row of the specification over the corners from the project's own benches. It is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
@@ -55,9 +65,10 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | rtl/ | the decimator |
 | sizing/ | gm/ID and ring sweeps, and the sizing scripts (`make tables`) |
 | benches/ | ngspice decks and their post scripts |
-| ringadc/ | the measurement code used by the benches: records, counting, spectrum, RTL replay |
+| ringadc/ | the measurement code used by the benches: records, counting, converter figures and fits, AC response corners, spectrum, RTL replay |
 | tests/ | tests of the measurement code (tests/cases holds inputs written here) |
+| tools/ | the scripts of the runs kept out of CI |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes |
+| doc/ | datasheet, design review, design notes, and the tables of the runs kept out of CI (doc/results) |
 
 Tools used: ngspice 45, Icarus Verilog, Verilator, Python 3 with numpy and pytest, and the SKY130 PDK under $PDK_ROOT.
