@@ -54,3 +54,31 @@ Input pair in triode at ff_hot
 ------------------------------
 
 With each lvt pair device's body tied to its own source, the sources sat at 0.50 V at ff_hot against fold nodes at 0.46 V, so the pair ran in triode and ring A's current span fell to about 3.8 uA against 26.8 uA (a front-end sweep in a scratch folder, not kept in the project). The pair bodies now go to vdd. The body effect lifts the sources clear of the fold nodes at every corner. Because the body and the sinks' conductance take part of the steered current, Rd was then set from the swept span (3.87 kOhm) rather than from 10 kOhm less 2/gm.
+
+Tuning window shut at the crossings
+-----------------------------------
+
+adc_dc at the three corners and six crossings (schematic, first circuit) gave the lowest Kv at ss, 1.62 V, 125 C with high passives (133.2 MHz/V) and the highest ring frequency at ff, 1.98 V, -40 C with low passives (105.4 MHz). No common scale meets both at least 158 MHz/V and at most 114 MHz, because the highest frequency over the least chord was 0.79 V against 0.72 V. The mean chord spread 1.47 times between those two cases, and the passive corner alone moved Kv by 1.30 times. Split runs at tt gave -6.2 % of Kv for the high resistor corner alone and -6.6 % for the high capacitor corner alone. The 4 x 4 um MIM moves by +16.6 % and -15 % at its corners, because its area capacitance and its edge growth both change.
+
+The attempts below were made with a scratch deck of the front end and ring_core with fdc_slice loads and a static clock, run at the nine cases and not kept in the project. Each figure is the worst case over the nine.
+
+#. Deeper modulation. The fold reference string was lengthened so that the replica sees vref/11, then 2/21 of vref, in place of vref/9. fc/Kv fell by 0.05 and 0.04 V, but the least chord fell with it (least over mean chord 0.95 to 0.92 at tt) because the rings' curves are steepest at low current. At ff, 125 C the low ring came down to about 4 uA, where the restorers no longer toggled on every tap. The window gained about 3 %. Rejected.
+#. Wider stage devices (W 12 and 6 um) with a 3 x 3 um MIM. The MIM's share of the stage load fell, the mean chord spread fell from 1.47 to 1.40 times, and the ring node fell by about 40 mV, so ring A stopped at ff, 125 C at the low end of the span. Rejected.
+#. Gate load in place of the MIM. Each stage output carries an nfet_01v8_lvt gate of W 4 um and L 1 um, whose source, drain and body are on vss. Its capacitance follows the oxide corner, which runs against the threshold corner (thin oxide comes with fast transistors), and not the capacitor corner. The mean chord spread fell to 1.27 times and the window to 0.70 V. Adopted, with the restorer change of the next note.
+
+With the pair and restorer changes of the next notes the nine cases give a least chord of 162.4 MHz/V (ss, 1.62 V, 125 C, high passives) and a highest ring frequency of 113.3 MHz (ff_hot), so both design targets hold on the schematic, with 8.3 % and 5.9 % left to the specification's limits for extraction and mismatch.
+
+Restorer lost taps at low ring current
+--------------------------------------
+
+With the gate load the lowest ring current at ff_hot fell to about 5.3 uA, where the ring node sits at 0.535 V. A ring-alone run at ff_hot with the current forced (``sizing/ring.py`` deck, scratch copy) showed the restorers stop toggling below about 5.5 uA, with some taps crossing twice in 300 ns and others five times. The heads of the latch stay strongly on at 1.98 V because their gate swings only to the ring level. Wider pull-downs and cascodes (W 8 um from 6 um) let the restorer toggle down to 4 uA at ff_hot. Wider pull-downs also shortened the restored low phase, so the output inverter's PMOS got L of 0.3 um to delay the rising output by about as much. A pull-down width of 10 um toggled down to 4 uA too, but its low phase at ss_cold and 40 uA was 4.0 ns against a 6.4 ns high phase, so it was not used. Long latch PMOS (L 0.3 um) did not help at 4 uA.
+
+Second order with fast transistors hot
+--------------------------------------
+
+At ff, 1.62 V, 125 C the fitted HD2 was -39.0 dBc and HD3 -42.2 dBc. An operating point of the whole circuit at both ends of the span put the rail-side pair device 35 mV above its vdsat and the fold sinks at or below theirs. The fixes were tried on a DC sweep of the front end alone with the ring nodes held (a scratch copy of the ``sizing/frontend.py`` bench) and then in the scratch harness of the note above.
+
+#. Sinks of W 10 um (vdsat 0.33 V at ff, 125 C, from 0.46 V) and a fold node about 60 mV lower (the ncas replica's bottom device W 6 um from 4 um). HD2 -48.6 and HD3 -48.7 dBc in the scratch harness. The pair device then had 110 mV of drain room, and the remaining second order came from its drain conductance: va moves the rail side's source by 80 mV over the span while the reference side stays, so the two devices see different drain voltages at the two ends.
+#. Pair bodies on their sources with the lower fold node. The sources then sat below the fold nodes at ff_hot and the rail-side device went into triode (HD2 -24 dBc). Rejected.
+#. A fold node lower still (bottom device W 9 um). The sinks went into triode and took 20 % of the signal current. Rejected.
+#. Pair devices of L 1 um and W 400 um (same W/L and gm/ID, four times the area) with the quarter replica scaled alike. HD2 -67.6 and HD3 -63.1 dBc at ff, 1.62 V, 125 C in the scratch harness, and at most -55.0 dBc at any of the nine cases. Adopted. The larger gate loads the divider's output, and fe_bandwidth gives the front end's bandwidth with it.

@@ -12,7 +12,7 @@ xp_pbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=2 ad=3.48 a
 * nmos cascode gate
 xp_ncas ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.16 $ tail unit
 xn_ncas_top ncas ncas ncas_low vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=0.58 ps=31.16 $ replica of the fold cascode
-xn_ncas_bottom ncas_low ncas vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ l=8 like the sinks, width puts the fold node between the sink knee and the pair drain limit
+xn_ncas_bottom ncas_low ncas vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 nf=1 ad=1.74 as=1.74 pd=6.58 ps=6.58 $ l=8 like the sinks, width puts the fold node between the sink knee and the pair drain limit
 
 * pmos cascode gate
 xn_pcas pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58 $ copy of the input unit

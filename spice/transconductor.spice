@@ -24,19 +24,19 @@ xp_ptail ptail ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as
 
 * split-source pair
 * bodies go to vdd, because the body effect lifts the sources clear of the fold nodes at ff_hot
-xm_a fold_a va source_a vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=8 ad=29 as=36.25 pd=2.32 ps=52.9 $ gm/id near 15 at 40 ua, 100 um2 for offset
-xm_b fold_b vb source_b vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=8 ad=29 as=36.25 pd=2.32 ps=52.9 $ matched to xm_a
+xm_a fold_a va source_a vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=16 ad=58 as=65.25 pd=4.64 ps=55.22 $ gm/id near 15 at 40 ua; l=1 because at l=0.5 the drain conductance turned the moving gate level of va into second order at ff, 125 C
+xm_b fold_b vb source_b vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=16 ad=58 as=65.25 pd=4.64 ps=55.22 $ matched to xm_a
 xr_degeneration source_a source_b vss sky130_fd_pr__res_high_po_0p69 l=7.1 $ about 3.9 kohm, set from the swept span because the body tie and the sink conductance take part of the steered current
 
 * fold sinks, four 12.5 ua units a side
-xs_a0 fold_a nfold vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58 $ l=8 and gm/id under 5 for noise
-xs_a1 fold_a nfold vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
-xs_a2 fold_a nfold vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
-xs_a3 fold_a nfold vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
-xs_b0 fold_b nfold vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
-xs_b1 fold_b nfold vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
-xs_b2 fold_b nfold vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
-xs_b3 fold_b nfold vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
+xs_a0 fold_a nfold vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58 $ l=8 for flicker noise; w=10 keeps vdsat under the fold node at ff, 125 C, 1.62 V
+xs_a1 fold_a nfold vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xs_a2 fold_a nfold vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xs_a3 fold_a nfold vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xs_b0 fold_b nfold vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xs_b1 fold_b nfold vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xs_b2 fold_b nfold vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xs_b3 fold_b nfold vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58
 
 * fold cascodes
 xc_a pdiode_a ncas fold_a vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=0.58 ps=31.16 $ wide for a low vdsat under the mirror input
@@ -70,8 +70,8 @@ xt_r0 tail_r0 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=2 ad=3.48 as
 xk_r0 source_r0 ptail tail_r0 vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=4 ad=13.92 as=20.88 pd=1.16 ps=49.74
 xt_r1 tail_r1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=4 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.16
 xk_r1 source_r1 ptail tail_r1 vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=4 nf=4 ad=13.92 as=20.88 pd=1.16 ps=49.74
-xm_r0 sense_r0 tap_low source_r0 source_r0 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=2 ad=7.25 as=14.5 pd=0.58 ps=51.16 $ quarter of the pair, same finger
-xm_r1 sense_r1 tap_high source_r1 source_r1 sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=2 ad=7.25 as=14.5 pd=0.58 ps=51.16
+xm_r0 sense_r0 tap_low source_r0 source_r0 sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=4 ad=14.5 as=21.75 pd=1.16 ps=51.74 $ quarter of the pair, same finger
+xm_r1 sense_r1 tap_high source_r1 source_r1 sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=4 ad=14.5 as=21.75 pd=1.16 ps=51.74
 xr_replica0 source_r0 replica1 vss sky130_fd_pr__res_high_po_0p69 l=7.6 $ five rd units
 xr_replica1 replica1 replica2 vss sky130_fd_pr__res_high_po_0p69 l=7.6
 xr_replica2 replica2 replica3 vss sky130_fd_pr__res_high_po_0p69 l=7.6
@@ -93,7 +93,7 @@ xc_copy fold_bias nbias copy vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=4 ad=1
 
 * sink reference, cascoded like the fold
 xc_reference fold_shift ncas fold_replica vss sky130_fd_pr__nfet_01v8 w=37.5 l=1 nf=2 ad=5.44 as=10.9 pd=0.58 ps=38.66 $ fold cascode density at 12.5 ua, so fold_replica sits at the fold voltage
-xs_reference fold_replica fold_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58 $ sink unit, gate from the top of the stack
+xs_reference fold_replica fold_bias vss vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58 $ sink unit, gate from the top of the stack
 xr_nfold fold_bias nfold vss sky130_fd_pr__res_high_po_0p35 l=2 $ short link to the sink gates
 
 * reference cascode drain at the mid-scale pdiode voltage
