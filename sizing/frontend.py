@@ -67,11 +67,13 @@ def choose_sizes():
     print("sizes at tt, from the gm/ID tables")
 
     # pair
-    density = lookup(PFET_LVT, "tt", 0.5, "gm_id_per_v", PAIR_GM_ID, "id_ua_per_um")
+    pair_length = netlist_value("transconductor", "xm_a", "l")
+    density = lookup(PFET_LVT, "tt", pair_length, "gm_id_per_v", PAIR_GM_ID, "id_ua_per_um")
     pair_width = TAIL_CURRENT * 1e6 / density
     drawn_width = netlist_value("transconductor", "xm_a", "w")
-    print(f"  pair, pfet_01v8_lvt l=0.5: gm/ID {PAIR_GM_ID} needs {density:.3f} uA/um, so w = {pair_width:.0f} um "
-          f"(netlist {drawn_width:.0f} um, area {drawn_width * 0.5:.0f} um2 against at least 50 for offset and noise)")
+    print(f"  pair, pfet_01v8_lvt l={pair_length:g}: gm/ID {PAIR_GM_ID} needs {density:.3f} uA/um, so w = {pair_width:.0f} um "
+          f"(netlist {drawn_width:.0f} um, area {drawn_width * pair_length:.0f} um2 against at least 50 for offset and noise); "
+          "l=1 because the drain conductance at l=0.5 gave second order at ff, 125 C, 1.62 V")
     two_over_gm = 2 / (PAIR_GM_ID * TAIL_CURRENT)
     print(f"  2/gm at 40 uA = {two_over_gm / 1e3:.2f} kohm, so rd would be {(SPAN_RESISTANCE - two_over_gm) / 1e3:.2f} kohm "
           "with the body on the source")
@@ -86,11 +88,13 @@ def choose_sizes():
     cascode_width = netlist_value("transconductor", "xk_a0", "w")
     print(f"  tail cascode, pfet_01v8_lvt w={cascode_width:g} l=4 on every unit, gate ptail from a narrow lvt diode: "
           "every tail sees the same drain voltage whatever its load, so the units cancel across the supply")
-    sink_density = 12.5 / netlist_value("transconductor", "xs_a0", "w")
+    sink_width = netlist_value("transconductor", "xs_a0", "w")
+    sink_density = 12.5 / sink_width
     sink_gm_id = lookup(NFET, "tt", 8, "id_ua_per_um", sink_density, "gm_id_per_v")
     sink_vdsat = lookup(NFET, "tt", 8, "id_ua_per_um", sink_density, "vdsat_v")
-    print(f"  sink unit, nfet_01v8 w=5 l=8, 12.5 uA: gm/ID {sink_gm_id:.1f} (at most 5 for noise), "
-          f"vdsat {sink_vdsat:.2f} V; four units carry in = i0 + 10 uA = 50 uA")
+    print(f"  sink unit, nfet_01v8 w={sink_width:g} l=8, 12.5 uA: gm/ID {sink_gm_id:.1f} (planned at most 5 for noise), "
+          f"vdsat {sink_vdsat:.2f} V, low enough to stay saturated under the fold node at ff, 125 C, 1.62 V; "
+          "four units carry in = i0 + 10 uA = 50 uA")
     fold_width = netlist_value("transconductor", "xc_a", "w")
     cascode_gm_id = lookup(NFET, "tt", 1, "id_ua_per_um", 10 / fold_width, "gm_id_per_v")
     print(f"  fold cascode, nfet_01v8 w={fold_width:g} l=1: gm/ID {cascode_gm_id:.1f} at 10 uA, wide for a low vdsat "
@@ -105,7 +109,7 @@ def choose_sizes():
     length = netlist_value("transconductor", "xr_degeneration", "l")
     print(f"  rd, res_high_po_0p69 l={length:g}: {(offset + slope * length) / 1e3:.2f} kohm, below 10 kohm - 2/gm because "
           "the body on vdd adds gmb and the sinks near vdsat take part of the steered current, so it is set from the swept span")
-    print("  fold reference: quarter replica of the pair (w=50, bodies on their sources, one cascoded tail unit a side, "
+    print("  fold reference: quarter replica of the pair (w=100 l=1, bodies on their sources, one cascoded tail unit a side, "
           "five rd units) driven by vref/9 at 5/9 and 6/9 of vref; two tail units less a copy of the replica's i0/4 - j "
           "feed a cascoded sink unit whose gate sets all eight sinks, so in - i0 = 4 j follows 1/rd")
     print("  sink reference cascode drain held at the mid-scale mirror input voltage by an lvt follower over a p1 copy, "
@@ -123,7 +127,8 @@ def bench(corner, analysis):
 vdd vdd 0 dc {{vdd}}
 vin vin_source 0 0.8
 rin vin_source vin 200
-vref vref 0 0.8
+vref vref_source 0 0.8
+rref vref_source vref 100
 iibias vdd ibias 10u
 xdivider_in vin va 0 divider
 xdivider_ref vref vb 0 divider
