@@ -21,14 +21,6 @@ xcb2 ring_b pcas source_b2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 a
 xring_a vdd vss ring_a enb tap_a0 tap_a1 tap_a2 tap_a3 tap_a4 ring_core_ring
 xring_b vdd vss ring_b enb tap_b0 tap_b1 tap_b2 tap_b3 tap_b4 ring_core_ring
 
-cw_enb enb vss 6f $ estimated wire load
-cw_source_a1 source_a1 vss 1f $ estimated wire load
-cw_source_a2 source_a2 vss 1f $ estimated wire load
-cw_source_b1 source_b1 vss 1f $ estimated wire load
-cw_source_b2 source_b2 vss 1f $ estimated wire load
-cw_pdiode_a pdiode_a vss 4f $ estimated wire load
-cw_pdiode_b pdiode_b vss 4f $ estimated wire load
-cw_pcas pcas vss 6f $ estimated wire load
 .ends ring_core
 
 .subckt ring_core_ring vdd vss supply enb tap0 tap1 tap2 tap3 tap4
@@ -54,20 +46,13 @@ xrestore2 vdd vss supply phase2 tap2 ring_core_restorer
 xrestore3 vdd vss supply phase3 tap3 ring_core_restorer
 xrestore4 vdd vss supply phase4 tap4 ring_core_restorer
 
-cw_supply supply vss 8f $ estimated wire load
-cw_tap0 tap0 vss 2f $ estimated wire load
-cw_tap1 tap1 vss 2f $ estimated wire load
-cw_tap2 tap2 vss 2f $ estimated wire load
-cw_tap3 tap3 vss 2f $ estimated wire load
-cw_tap4 tap4 vss 2f $ estimated wire load
 .ends ring_core_ring
 
 .subckt ring_core_stage supply vss in out
 * the pmos bulk sits on the ring node, so vdd never reaches the stage threshold
 xp out in supply supply sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ wide, keeps the node near threshold
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the pmos for the mobility ratio
-xload out vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF, largest single part of the stage load
-cw_out out vss 3f $ estimated wire load
+xload vss out vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ gate load, sized with the drawn wiring for the extracted kv; a mim here followed the capacitor corner and widened the kv spread
 .ends ring_core_stage
 
 .subckt ring_core_restorer vdd vss supply tap out
@@ -79,10 +64,10 @@ xin tapb tap vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244
 * cascoded pull-downs
 * cascode gates on the ring node keep each pull-down drain below the ring level at any vdd,
 * so the Miller charge that the tap sees does not follow vdd
-xdown_t drain_t tap vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ wins against the latch with a 0.6 V gate
-xdown_b drain_b tapb vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ same as the tap side
-xcas_t outb supply drain_t vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ as wide as the pull-down
-xcas_b outq supply drain_b vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ as wide as the pull-down
+xdown_t drain_t tap vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wins against the latch down to a 0.51 V ring node at ff, 125 C, 1.98 V
+xdown_b drain_b tapb vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the tap side
+xcas_t outb supply drain_t vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as wide as the pull-down
+xcas_b outq supply drain_b vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as wide as the pull-down
 
 * latch with input-gated heads
 * each head is weakened by the input that pulls its side down, which shortens the contention
@@ -93,19 +78,12 @@ xlatch_b outq outb head_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 
 * output inverter
 * the trip point is set low because the falling output waits for the slower latch pull-up
-xop out outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak side of the skew
+xop out outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak side of the skew, long to delay the rising edge as much as the latch delays the falling one
 xon out outb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong side of the skew
 
 * gate load copy on outq
 * the copy has no channel path, so it loads outq like the output inverter loads outb without its crowbar current
-xqp vdd outq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of the output pmos
+xqp vdd outq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of the output pmos
 xqn vss outq vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the output nmos
 
-cw_tapb tapb vss 1f $ estimated wire load
-cw_outb outb vss 1f $ estimated wire load
-cw_outq outq vss 1f $ estimated wire load
-cw_head_t head_t vss 0.5f $ estimated wire load
-cw_head_b head_b vss 0.5f $ estimated wire load
-cw_drain_t drain_t vss 0.5f $ estimated wire load
-cw_drain_b drain_b vss 0.5f $ estimated wire load
 .ends ring_core_restorer
