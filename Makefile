@@ -23,9 +23,20 @@ $(BUILD)/decimator.vvp: rtl/decimator.sv benches/decimator_replay.sv
 test: rtl
 	$(PYTHON) -m pytest -q
 
-# signoff exits 0 on PASS and OPEN only; the open items are printed either way
-signoff: rtl
-	status=0; signoff run $(CONFIG) || status=$$?; \
+# every configuration in signoff/, side by side, each with its own log
+# signoff exits 0 on PASS and OPEN only, so any other status fails; the open items are printed either way
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: rtl layout
+	mkdir -p $(BUILD)
+	jobs=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > $(BUILD)/$$name.signoff.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+	done; \
+	status=0; for job in $$jobs; do \
+	  wait $${job%%:*} || status=1; \
+	  echo; echo "== signoff run signoff/$${job#*:}.toml"; cat $(BUILD)/$${job#*:}.signoff.log; \
+	done; \
 	echo; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # the whole converter on transistors at the typical corner, with a tone

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in writing it and who worked concrete cases by hand from the plan's equations, the SKY130 model files and the sky130_fd_sc_hd Liberty tables. Nothing was simulated in that review. The plan carries the fixes below. A second reading of the plan, also without simulation, gave the cases in the second table.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in writing it. They worked concrete cases by calculation from the plan's equations, the SKY130 model files and the sky130_fd_sc_hd Liberty tables, and simulated no circuit. The plan carries the fixes below. A second reading of the plan, also without simulation, gave the cases in the second table. The third table holds the findings of the corner runs on the first whole circuit, which were simulated.
 
 First review
 ------------
