@@ -82,3 +82,18 @@ At ff, 1.62 V, 125 C the fitted HD2 was -39.0 dBc and HD3 -42.2 dBc. An operatin
 #. Pair bodies on their sources with the lower fold node. The sources then sat below the fold nodes at ff_hot and the rail-side device went into triode (HD2 -24 dBc). Rejected.
 #. A fold node lower still (bottom device W 9 um). The sinks went into triode and took 20 % of the signal current. Rejected.
 #. Pair devices of L 1 um and W 400 um (same W/L and gm/ID, four times the area) with the quarter replica scaled alike. HD2 -67.6 and HD3 -63.1 dBc at ff, 1.62 V, 125 C in the scratch harness, and at most -55.0 dBc at any of the nine cases. Adopted. The larger gate loads the divider's output, and fe_bandwidth gives the front end's bandwidth with it.
+
+Wiring of the drawn core lowered Kv
+-----------------------------------
+
+The first drawn ring_core, still with the 4 x 4 um MIM, gave a Kv of 141.7 MHz/V on its extraction against 163.8 on the schematic (core_dc at tt, ``signoff sim signoff/ring_core.toml core_dc --corner tt``). Each stage output carried about 17 fF of wiring against the 3 fF that the schematic estimated. With the gate load the stage output carries 14.7 to 15.4 fF of extracted wiring, ring A and ring B alike, so the gate was narrowed in the layout and the schematic together. Extracted Kv at tt against the gate width: 154.0 MHz/V at 4 um, 164.8 at 3 um, 177.2 at 2 um, 182.6 at 1.6 um and 191.5 at 1 um. The width of 1.6 um puts the extracted core where the schematic with estimated loads had been. Over both temperature ends of the three corners the extracted core_dc then gives a least chord of 163.1 MHz/V (ss_cold) and a highest ring frequency of 111.4 MHz (ff_hot process at -40 C), 8.7 % and 7.7 % inside the specification's limits (``signoff sim signoff/ring_core.toml core_dc --at temp=-40,125``).
+
+Wider sinks cost noise
+----------------------
+
+The fold sinks of W 10 um run at a gm/ID of 6.6 at tt (``python3 sizing/frontend.py``), above the 5 that the noise budget planned, so their current noise is about 30 % higher than planned. The budget's figure is not rechecked here, because the noise estimate comes from .noise in the model's fitting bench, which is not built yet.
+
+Restored phase too short with mismatch
+--------------------------------------
+
+With the restorer's output PMOS at L 0.3 um, the design review's scratch runs with the kit's mismatch models at ff, 1.62 V, 125 C and low passives found restored low phases of 3.91 and 3.99 ns in two of five samples, and 6 lost edges in 100 clocks in each. Most of the skew is the ring's own (0.59 ns between its high and low phases there) and it grows with mismatch. The output PMOS and its copy on outq went first to L 0.5 um. On the extracted core at ff_hot with 1.62 V (``signoff sim signoff/ringadc.toml adc_dc --corner ff_hot --at vdd=1.62 --samples 4``) the shortest restored phase was still 4.08 ns without mismatch, and three of four samples lost up to 9 edges. The sign-off run of the core with L 0.3 um had lost 12 edges at ff_hot and 20 at ff_hot with 1.62 V. Ring-alone runs with the current forced (scratch copy of the ``sizing/ring.py`` deck) gave the skew between the restored high and low phases as about 2 ns for each um of that PMOS's length, and balanced at L 0.8 um at ff, 1.62 V, 125 C, where the skew is largest. It is now L 0.8 um, which leaves the low phase about 0.4 ns longer than the high one at ff, -40 C and at ss_cold. fdc_aperture drives its tap with 100 ps edges, so it does not see the slower restored rising edge. The whole-circuit count_error rows do, over 100 clocks.

@@ -71,8 +71,8 @@ Second reading
    * - 1
      - The interleaved rings can lock together near 0.8 V. About 1 fF between an A tap and a B tap couples 1 % of a 100 fF tap load and can pull the rings together over about 0.5 MHz, a dead zone of about 1.4 mV at the input. The DC inputs are 100 mV apart and the tone crosses the zone in about 5 ns, so no bench would see it.
      - medium
-     - Not built yet. Coupling between the rings exists only once ring_core is drawn. The layout must shield ring A's taps from ring B's, and an extracted DC bench at 1, 2 and 5 mV either side of the equal-frequency input must show the differential count following the tuning slope.
-     - listed in signoff/pending as ring_lock_zone
+     - The drawn core places a grounded shield between every ring A and ring B wire. Its extraction holds 0.047 fF between the phase nodes of the two rings in total (largest 0.014 fF) and none between their taps. The bench ring_lock_zone finds the equal-frequency input and measures the differential frequency from tap edge times 1, 2 and 5 mV either side of it. The slope across 1 and 2 mV must be at least 0.8 of the slope across 5 mV, which allows a dead zone of about 0.5 mV either side, under the 0.8 mV rms in-band error that 44 dB allows at -1 dBFS. The bench starts both rings in phase and runs 400 ns a point, so a weak pull that holds the rings far from in phase can read near 1 too. That case is not covered.
+     - ring_core row lock_slope_ratio at every corner, on the extracted core
    * - 2
      - A plain TSPC first stage can hold a mid level through the cycle, so the XOR reads the old value while the second flip-flop samples the new one, and the edge is lost for good rather than delayed. The error is not noise-shaped, and at about 1 ps of window it is under 0.1 event in 100 clocks, so count_error cannot see it.
      - medium
@@ -83,3 +83,73 @@ Second reading
      - medium
      - Not built yet. The model must take .noise of the difference of the two ring currents and apply it antiphase, half to each ring, and apply common-mode noise from one shared source.
      - listed in signoff/pending as noise_antiphase, to be covered by adc_model rows sndr and sndr_mismatch
+
+Corner runs of the first whole circuit
+--------------------------------------
+
+adc_dc at the three corners and at six crossings of the first whole circuit (schematic), with HD2, HD3 and offset predicted from a fit through the five differential frequencies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - The tuning window is nearly shut. The least Kv came at ss, 1.62 V, 125 C with high passives (133.2 MHz/V) and the highest ring frequency at ff, 1.98 V, -40 C with low passives (105.4 MHz). Their ratio leaves no common scale that meets both limits with room, because the mean chord spreads 1.47 times, mostly with the passive corner.
+     - high
+     - The MIM stage load became an nfet_01v8_lvt gate, which follows the oxide corner instead of the capacitor corner, and the restorer's pull-downs were widened to work at the lower ring current that follows. The extracted core spreads 1.27 times and meets both limits with 7.7 % or more to spare at both temperature ends of every corner.
+     - adc_dc rows kv_ss_hot and fmax_ff_cold, kv and fmax at every corner on the extracted core, ring_core row kv; make crossings (doc/results)
+   * - 2
+     - Linearity fails with ff transistors hot, worst at 1.62 V: fitted HD2 -39.0 dBc and HD3 -42.2 dBc. The rail-side pair device had 35 mV of drain room and the fold sinks ran at their knee.
+     - high
+     - Sinks of twice the width, a fold node 60 mV lower, and pair devices of L 1 um (W 400 um) whose drain conductance no longer turns the moving level of va into second order.
+     - adc_dc rows hd2_fit and hd3_fit at every corner, hd2_fit_low_supply and hd3_fit_low_supply at ff_hot with 1.62 V; make tone-corners (doc/results)
+   * - 3
+     - Systematic offset of 4.4 to 6.5 mV from the 200 ohm source on the 30 kOhm divider, with vref fed from an ideal source in every bench.
+     - medium
+     - The divider keeps its impedance, which the noise budget set. vref is fed through a stated 100 ohm in every bench, and its load of the divider and the fold reference string offsets part of the input's drop. The untrimmed offset is printed and stated in the datasheet.
+     - adc_dc figure offset_mv at every corner; make mismatch (doc/results)
+   * - 4
+     - The fold branch falls to a few microamperes at the span's ends and drives the mirror gates, a pole estimated at 10 to 25 MHz that moves with the signal.
+     - medium
+     - None needed. The lowest -3 dB bandwidth of either ring current over the span is 7.5 to 8.6 MHz at the three corners (schematic), above the 2.5 MHz band.
+     - fe_bandwidth figure bw_min_mhz, printed by the stretch row fe_bandwidth
+   * - 5
+     - The design review's text said that cases were worked by hand, which is not what was done.
+     - low
+     - The text now says that the cases were worked by calculation without simulation.
+     - this document
+
+Review of the gate load and front-end change
+--------------------------------------------
+
+The change of the stage load from a MIM to a gate, the wider restorer pull-downs, the longer pair and the wider sinks were reviewed by a reviewer who had no part in them and who ran scratch ngspice decks on the schematic, with and without the kit's mismatch models. Checks that held: the least chord and the highest ring frequency at the corners and crossings run, the fitted HD2 and HD3 (at or below -59.7 dBc), the fold, tail and ring-source headroom at 1.62 V, the supply shift (at most 0.54 %), the start-up (31.4 ns), the front-end bandwidth (7.08 MHz at ss hot) and the input-referred noise in 2.5 MHz (148.7 uV at ff_hot and 170.8 uV at ss hot, against 180 uV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - At ff, 1.62 V, 125 C with low passives, ring A at 110.7 MHz had a shortest restored low phase of 4.03 ns. The ring itself gave 0.59 ns of the 0.90 ns between its high and low phases and the restorer 0.16 ns. Two of five mismatch samples then shortened it to 3.91 and 3.99 ns, and each lost 6 edges in 100 clocks against a limit of 2.
+     - high
+     - The restorer's output PMOS and its copy on outq were lengthened from 0.3 to 0.8 um, which delays the rising output further. At 0.5 um the reviewer's schematic decks gave 4.12 and 4.21 ns and no lost edge for the same samples, but the extracted core still lost up to 9 edges in three of four samples.
+     - adc_dc rows shortest_phase at every corner and count_error_mismatch (four samples at ff_hot with 1.62 V); make mismatch and make crossings (doc/results)
+   * - 2
+     - The ring node no longer holds the plan's 0.6 to 1.0 V with under 15 % rise. It runs 0.543 to 0.703 V at ff, 125 C (29 % rise) and up to 1.056 V at ss, -40 C with low passives. At ff, 1.98 V, 125 C with high passives the lowest node is 22 mV (about 4.6 sigma of mismatch) above the restorer's floor.
+     - low
+     - None in the circuit. The datasheet states the measured node range, and adc_dc prints each ring's node at each input.
+     - adc_dc printed vring figures; make crossings (doc/results)
+   * - 3
+     - The vref pin loads the reference with 22.5 kOhm (the divider and the fold reference string), so the offset moves by 35.8 uV for every ohm of the reference's source resistance, +1.8 mV at the benches' 100 ohm.
+     - low
+     - The datasheet gives the vref input resistance and this sensitivity.
+     - adc_dc figure offset_mv

@@ -78,12 +78,12 @@ xlatch_b outq outb head_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 
 * output inverter
 * the trip point is set low because the falling output waits for the slower latch pull-up
-xop out outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak side of the skew, long to delay the rising edge as much as the latch delays the falling one
+xop out outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak side of the skew, long to delay the rising edge as much as the latch and the ring delay the falling one at 125 C
 xon out outb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong side of the skew
 
 * gate load copy on outq
 * the copy has no channel path, so it loads outq like the output inverter loads outb without its crowbar current
-xqp vdd outq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of the output pmos
+xqp vdd outq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of the output pmos
 xqn vss outq vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the output nmos
 
 .ends ring_core_restorer

@@ -132,7 +132,7 @@ def test_mismatch_table(tmp_path):
     for point, text in (("tt", mismatch_post(164, 163, 340.0)), ("tt_sample_1", mismatch_post(149, 170, 330.0, span=470)),
                         ("tt_sample_2", mismatch_post(170, 160, 350.0))):
         run_folder(tmp_path, "adc_dc", point).joinpath("post.log").write_text(text)
-    table = mismatch.table_rows(tmp_path, CASES / "core_dc_signoff.log", mismatch.limits(), samples=3)
+    table = mismatch.table_rows(tmp_path, CASES / "core_dc_signoff.log", mismatch.limits(), samples=3, point="tt")
     assert [row["sample"] for row in table] == ["nominal", "1", "2", "3"]
     assert [row["status"] for row in table] == ["ok", "ok", "ok", "failed"]
     assert table[1]["gain_error_pct"] == pytest.approx(-2.9412, abs=1e-4)
@@ -142,7 +142,7 @@ def test_mismatch_table(tmp_path):
 
 def test_mismatch_without_nominal_says_so(tmp_path):
     run_folder(tmp_path, "adc_dc", "tt_sample_1").joinpath("post.log").write_text(mismatch_post(164, 163, 340.0))
-    table = mismatch.table_rows(tmp_path, CASES / "broken_signoff.log", mismatch.limits(), samples=1)
+    table = mismatch.table_rows(tmp_path, CASES / "broken_signoff.log", mismatch.limits(), samples=1, point="tt")
     assert table[0]["status"] == "failed"
     assert "gain_error_pct" not in table[1] and "without mismatch failed" in table[1]["reason"]
 

@@ -31,8 +31,8 @@ BENCHES = {
     "core_dc": ("ring_core", TUNING),
 }
 
-# the supply_shift row runs at both ends of the temperature range, so the crossing's own is given back with --at
-OWN_TEMPERATURES = {"ring_supply"}
+# rows ask for other temperatures and supplies (supply_shift at both temperature ends, the window and
+# low-supply rows), so every run is pinned to the crossing's own with --at
 
 FIGURES = list(dict.fromkeys(name for _, names in BENCHES.values() for name in names))
 COLUMNS = ["crossing", "process", "vdd", "temp", "rc", "bench", "status", "netlists", *FIGURES, "reason"]
@@ -58,8 +58,8 @@ def write_configurations(folder=BUILD, source=runs.ROOT / "signoff"):
 
 def run_one(configs, crossing, bench):
     out = BUILD / "runs" / crossing / bench
-    temperature = CROSSINGS[crossing][2]
-    options = ["--at", f"temp={temperature}"] if bench in OWN_TEMPERATURES else []
+    _, vdd, temperature, _ = CROSSINGS[crossing]
+    options = ["--at", f"temp={temperature}", "--at", f"vdd={vdd}"]
     return runs.simulate(configs[BENCHES[bench][0]].relative_to(runs.ROOT), bench, out, crossing, options)
 
 

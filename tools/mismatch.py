@@ -16,6 +16,10 @@ TABLE = runs.RESULTS / "mismatch.csv"
 SAMPLES = 8
 PARALLEL = 4
 ROWS = ("kv", "fmax", "count_error", "span")
+
+# other rows of adc_dc ask for other temperatures and supplies, so the point is pinned to the corner's own
+POINT = "tt_temp_27.0_vdd_1.8"
+PINNED = ["--at", "vdd=1.8", "--at", "temp=27"]
 EXPECTED = ["offset_mv", "gain_mhz_per_v", "kv_a_mhz_per_v", "kv_b_mhz_per_v", "kv_mhz_per_v", "fmax_mhz",
             "count_error", "span_counts", "hd2_fit_dbc"]
 COLUMNS = ["sample", "status", "netlists", "offset_mv", "gain_error_pct", "kv_a_mhz_per_v", "kv_b_mhz_per_v",
@@ -39,12 +43,12 @@ def misses(figures, rows):
     return " ".join(missed) or "none"
 
 
-def table_rows(out, log, rows, samples=SAMPLES):
+def table_rows(out, log, rows, samples=SAMPLES, point=POINT):
     folders = runs.run_folders(out, "adc_dc")
-    nominal = runs.outcome(folders.get("tt"), EXPECTED, log, "adc_dc tt")
+    nominal = runs.outcome(folders.get(point), EXPECTED, log, "adc_dc tt")
     results = [("nominal", nominal)]
     for sample in range(1, samples + 1):
-        results.append((str(sample), runs.outcome(folders.get(f"tt_sample_{sample}"), EXPECTED, log, "adc_dc tt mismatch")))
+        results.append((str(sample), runs.outcome(folders.get(f"{point}_sample_{sample}"), EXPECTED, log, "adc_dc tt mismatch")))
     table = []
     for sample, result in results:
         row = dict(sample=sample, status=result.status, netlists=result.netlists, reason=result.reason) | result.figures
@@ -63,7 +67,7 @@ def main():
     table = Path(os.environ.get("TABLE") or TABLE)
     rows = limits()
     # one command gives both: the rows of adc_dc run once without mismatch, and --samples adds the samples
-    log = runs.simulate(CONFIG, "adc_dc", OUT, "tt", ["--samples", str(SAMPLES)], cores=PARALLEL)
+    log = runs.simulate(CONFIG, "adc_dc", OUT, "tt", ["--samples", str(SAMPLES), *PINNED], cores=PARALLEL)
     written = table_rows(OUT, log, rows)
     runs.write_table(table, runs.command_line("mismatch", []), COLUMNS, written)
     print(f"{len(written)} runs, {sum(row['status'] != 'ok' for row in written)} failed; table in {table}")
