@@ -25,13 +25,17 @@ test: rtl
 
 # every configuration in signoff/, side by side, each with its own log
 # signoff exits 0 on PASS and OPEN only, so any other status fails; the open items are printed either way
+# the core's configuration takes a quarter of the cores, so the whole converter's long tone run is never starved
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORES ?= $(shell nproc)
+CORE_JOBS := $(shell echo $$(( $(CORES) / 4 > 0 ? $(CORES) / 4 : 1 )))
 
 signoff: rtl layout
 	mkdir -p $(BUILD)
 	jobs=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config > $(BUILD)/$$name.signoff.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+	  cores=$$(( $(CORES) - $(CORE_JOBS) )); [ $$name = ring_core ] && cores=$(CORE_JOBS); \
+	  signoff run -j $$cores $$config > $(BUILD)/$$name.signoff.log 2>&1 & jobs="$$jobs $$!:$$name"; \
 	done; \
 	status=0; for job in $$jobs; do \
 	  wait $${job%%:*} || status=1; \

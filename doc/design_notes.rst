@@ -97,3 +97,13 @@ Restored phase too short with mismatch
 --------------------------------------
 
 With the restorer's output PMOS at L 0.3 um, the design review's scratch runs with the kit's mismatch models at ff, 1.62 V, 125 C and low passives found restored low phases of 3.91 and 3.99 ns in two of five samples, and 6 lost edges in 100 clocks in each. Most of the skew is the ring's own (0.59 ns between its high and low phases there) and it grows with mismatch. The output PMOS and its copy on outq went first to L 0.5 um. On the extracted core at ff_hot with 1.62 V (``signoff sim signoff/ringadc.toml adc_dc --corner ff_hot --at vdd=1.62 --samples 4``) the shortest restored phase was still 4.08 ns without mismatch, and three of four samples lost up to 9 edges. The sign-off run of the core with L 0.3 um had lost 12 edges at ff_hot and 20 at ff_hot with 1.62 V. Ring-alone runs with the current forced (scratch copy of the ``sizing/ring.py`` deck) gave the skew between the restored high and low phases as about 2 ns for each um of that PMOS's length, and balanced at L 0.8 um at ff, 1.62 V, 125 C, where the skew is largest. It is now L 0.8 um, which leaves the low phase about 0.4 ns longer than the high one at ff, -40 C and at ss_cold. fdc_aperture drives its tap with 100 ps edges, so it does not see the slower restored rising edge. The whole-circuit count_error rows do, over 100 clocks.
+
+The drawn core's schematic runs fast on its own
+-----------------------------------------------
+
+Once ring_core was drawn its schematic lost its estimated wire loads, because LVS refuses ideal elements, and its gate load was narrowed to 1.6 um for the extracted wiring. Simulated from the schematic (``signoff sim signoff/ringadc.toml adc_dc --schematic --samples 0`` at each corner's own temperature and supply), the converter therefore runs about 30 % fast: Kv 238, 215 and 260 MHz/V and a highest ring frequency of 133.7, 117.9 and 144.5 MHz at tt, ss_cold and ff_hot, and the FDC loses 70 and 156 edges in 100 clocks at tt and ff_hot. Every bench of both configurations simulates the extraction, so these figures gate nothing. The ring tables of ``python3 sizing/ring.py`` are swept on the same schematic and predict the same high figures (least chord 238.4 MHz/V at tt). The fitted HD2 and HD3 of that run are -61.8 and -72.4 dBc at tt, -60.4 and -65.8 at ss_cold, and -88.9 and -71.4 at ff_hot.
+
+Crossing runs pinned to their point
+-----------------------------------
+
+The first ``make crossings`` ran every bench with the crossing's temperature and supply pinned through ``--at``. signoff refused the supply for ring_supply, whose deck steps its own supply between vdd_low and vdd_high, so all six ring_supply runs failed and stand in doc/results/crossings.csv as failed. The script now pins only the temperature for ring_supply, and its six runs were repeated into doc/results/crossings_ring_supply.csv.

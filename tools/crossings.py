@@ -32,7 +32,9 @@ BENCHES = {
 }
 
 # rows ask for other temperatures and supplies (supply_shift at both temperature ends, the window and
-# low-supply rows), so every run is pinned to the crossing's own with --at
+# low-supply rows) and for mismatch samples, so every run is pinned to the crossing's own point without samples
+# ring_supply steps its own supply between vdd_low and vdd_high, and signoff refuses a vdd for a deck without {vdd}
+OWN_SUPPLY = {"ring_supply"}
 
 FIGURES = list(dict.fromkeys(name for _, names in BENCHES.values() for name in names))
 COLUMNS = ["crossing", "process", "vdd", "temp", "rc", "bench", "status", "netlists", *FIGURES, "reason"]
@@ -59,7 +61,8 @@ def write_configurations(folder=BUILD, source=runs.ROOT / "signoff"):
 def run_one(configs, crossing, bench):
     out = BUILD / "runs" / crossing / bench
     _, vdd, temperature, _ = CROSSINGS[crossing]
-    options = ["--at", f"temp={temperature}", "--at", f"vdd={vdd}"]
+    supply = [] if bench in OWN_SUPPLY else ["--at", f"vdd={vdd}"]
+    options = ["--at", f"temp={temperature}", *supply, "--samples", "0"]
     return runs.simulate(configs[BENCHES[bench][0]].relative_to(runs.ROOT), bench, out, crossing, options)
 
 

@@ -14,32 +14,47 @@ The IP runs from 1.62 to 1.98 V over -40 to 125 C. It takes a 250 MHz clock, a 0
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) with estimated wire loads, from one `signoff run signoff/ringadc.toml` of this revision, on the named bench.
+ring_core is drawn (layout/ring_core.py) and passes Magic DRC, KLayout DRC and netgen LVS. Unless a row says otherwise, every figure below comes from one `make check` of this revision in a clean clone (`signoff run` on signoff/ringadc.toml and signoff/ring_core.toml), on the named bench. ringadc's benches simulate ring_core from its extracted layout and the other blocks from their schematics with estimated wire loads. ring_core's benches simulate the extracted core fed by the schematic front end.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Kv per ring, least chord of five inputs | at least 150 MHz/V | 163.5 | **137.5** | 181.1 | adc_dc |
-| Highest ring frequency | at most 120 MHz | 90.9 | 73.8 | 103.1 | adc_dc |
-| FDC count against tap edges, 100 clocks | at most 2 | 0 | 1 | 1 | adc_dc |
-| Differential count span, 1.0 V less 0.6 V | at least 480 | 550 | **458** | 636 | adc_dc |
-| Power, decimator excluded | at most 1.6 mW | 0.93 | 0.75 | 1.23 | adc_dc |
-| Mid-input frequency shift, 1.62 to 1.98 V, worst of -40 and 125 C | at most 2 % | 0.21 | 0.25 | 0.30 | ring_supply |
-| Both rings at full swing after enable | at most 50 ns | 29.1 | 36.6 | 38.9 | ring_startup |
-| SNDR in 2.5 MHz, -1 dBFS tone, whole circuit decimated by the RTL | at least 44 dB | 49.4 | | | adc_tone |
-| Third harmonic of that tone (printed only) | | -49.9 dBc | | | adc_tone |
-| Lowest ring frequency (printed only) | | 20.3 | 15.2 | 22.4 MHz | adc_dc |
-| Shortest restored tap phase (printed only) | at least 4.1 ns planned | 5.28 | 6.33 | 4.55 | adc_dc |
-| Ring supply node, 0.6 to 1.0 V input (printed only) | 0.6 to 1.0 V planned | 0.76 to 0.88 | 0.95 to 1.05 | 0.56 to 0.70 | adc_dc |
+| Kv per ring, least chord of five inputs | at least 150 MHz/V | 182.2 | 162.3 | 199.9 | adc_dc |
+| Kv of the drawn core alone | at least 150 MHz/V | 182.4 | 161.9 | 199.9 | core_dc |
+| Kv at 125 C (kv_ss_hot) | at least 150 MHz/V | | 164.1 | | adc_dc |
+| Highest ring frequency | at most 120 MHz | 102.6 | 89.2 | 110.5 | adc_dc |
+| Highest ring frequency at -40 C (fmax_ff_cold) | at most 120 MHz | | | 111.0 | adc_dc |
+| FDC count against tap edges, 100 clocks | at most 2 | 1 | 0 | 0 | adc_dc |
+| The same with mismatch at 1.62 V, four samples (count_error_mismatch) | at most 2 | | | 1 | adc_dc |
+| Shortest restored tap phase | at least 4.1 ns | 4.67 | 5.13 | 4.26 | adc_dc |
+| Differential count span, 1.0 V less 0.6 V | at least 480 | 629 | 552 | 706 | adc_dc |
+| Fitted HD2 at -1 dBFS | at most -48 dBc | -63.7 | -61.2 | -77.9 | adc_dc |
+| Fitted HD3 at -1 dBFS | at most -48 dBc | -79.8 | -59.6 | -64.2 | adc_dc |
+| Fitted HD2 and HD3 at 1.62 V (hd2_fit_low_supply, hd3_fit_low_supply) | at most -48 dBc | | | -67.1, -63.4 | adc_dc |
+| Power, decimator excluded | at most 1.6 mW | 0.98 | | | adc_dc |
+| Mid-input frequency shift, 1.62 to 1.98 V, worst of -40 and 125 C | at most 2 % | 0.40 | 0.30 | 0.45 | ring_supply |
+| Both rings at full swing after enable | at most 50 ns | 27.0 | 30.6 | 44.2 | ring_startup |
+| Tap edges not counted exactly once in the aperture sweep | 0 | 0 | 0 | 0 | fdc_aperture |
+| Slope near the equal-frequency input over the slope at 5 mV (lock_slope_ratio) | at least 0.8 | 1.005 | 1.008 | 1.008 | ring_lock_zone |
+| SNDR in 2.5 MHz, -1 dBFS tone, whole circuit decimated by the RTL | at least 44 dB | 48.6 | 50.5 | 49.8 | adc_tone |
+| Third harmonic of that tone (printed only) | | -49.8 | -51.3 | -50.6 dBc | adc_tone |
+| Lowest -3 dB bandwidth of the ring currents (stretch, printed) | at least 2.5 MHz | 7.97 | 8.57 | 7.48 | fe_bandwidth |
+| Input-referred offset, untrimmed (printed only) | | 1.8 | 1.6 | 2.0 mV | adc_dc |
+| Lowest ring frequency (printed only) | | 23.3 | 19.5 | 21.4 MHz | adc_dc |
+| Ring supply node over the span (printed only) | | 0.74 to 0.86 | 0.92 to 1.03 | 0.56 to 0.71 V | adc_dc |
 
-Bold figures miss their limit and stand in signoff/pending. Power is a row at tt only; the other corners are printed. The rows of the behavioural model (SNDR at every corner, with mismatch, the model's agreement with the transistors and its ideal SQNR), the decimator's bench and flow, and the drawn ring_core are not built yet and are listed in signoff/pending.
+The tone runs at ss_cold and ff_hot come from `make tone-corners` on the same revision (doc/results/tone_corners.csv), outside CI. Power is a row at tt only. fe_bandwidth simulates the front end alone (schematic). The corner crossings, the transistor mismatch run and the corner tones are tables in doc/results. The rows of the behavioural model (SNDR at every corner and with mismatch, the model's agreement with the transistors and its ideal SQNR), the decimator's bench and flow, and two planted faults are not built yet and stand in signoff/pending.
 
 ## Use
 
-The main job, the whole converter on transistors at the typical corner with a -1 dBFS tone, decimated by the RTL (it prints sndr_db and hd3_dbc; it takes about 25 minutes on one core):
+The main job, the whole converter on transistors at the typical corner with a -1 dBFS tone, decimated by the RTL (it prints sndr_db and hd3_dbc; it takes about half an hour on one core):
 
     make tone
 
-The tests, then the sign-off run (this is what CI runs):
+The layout of ring_core, written into build/layout/ring_core.gds with a plot in doc/plots/ring_core_layout.png (the plot is generated and committed):
+
+    make layout
+
+The tests, the layout, then the sign-off run of every configuration in signoff/ side by side (this is what CI runs, in about 50 minutes on 8 cores):
 
     make check
 
@@ -55,7 +70,7 @@ Three longer runs are kept out of CI. Each writes a table to doc/results, whose 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, which judges every row of the specification over the corners from the project's own benches. It is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command installed on the design machines, which judges every row of the specification over the corners from the project's own benches, and runs Magic, netgen and KLayout on the drawn core. It is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints. There are two configurations: signoff/ringadc.toml judges the whole converter, and signoff/ring_core.toml the drawn core alone. CI fails if either ends FAIL or ERROR.
 
 ## Layout of the repository
 
@@ -63,12 +78,13 @@ The project needs `signoff`, the sign-off command installed on the design machin
 |---|---|
 | spice/ | one subcircuit a block, and the analog top ringadc |
 | rtl/ | the decimator |
+| layout/ | the gdstk script that draws ring_core |
 | sizing/ | gm/ID and ring sweeps, and the sizing scripts (`make tables`) |
 | benches/ | ngspice decks and their post scripts |
 | ringadc/ | the measurement code used by the benches: records, counting, converter figures and fits, AC response corners, spectrum, RTL replay |
-| tests/ | tests of the measurement code (tests/cases holds inputs written here) |
+| tests/ | tests of the measurement code (tests/cases holds inputs written here, and the planted faults under tests/cases/faults) |
 | tools/ | the scripts of the runs kept out of CI |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, and the tables of the runs kept out of CI (doc/results) |
 
-Tools used: ngspice 45, Icarus Verilog, Verilator, Python 3 with numpy and pytest, and the SKY130 PDK under $PDK_ROOT.
+Tools used: ngspice 45, Icarus Verilog, Verilator, Magic, netgen, Python 3 with numpy, pytest, gdstk and klayout, and the SKY130 PDK under $PDK_ROOT.
