@@ -54,7 +54,7 @@ The layout of ring_core, written into build/layout/ring_core.gds with a plot in 
 
     make layout
 
-The tests, the layout, then the sign-off run of every configuration in signoff/ side by side (this is what CI runs, in about 50 minutes on 8 cores):
+The tests, the layout, then the sign-off run of every configuration in signoff/ side by side (this is what CI runs, in about 40 minutes on 8 cores):
 
     make check
 
