@@ -18,8 +18,8 @@ First review
    * - 1
      - Kv taken as f/I instead of df/dI. The ring node rises with current (0.68 to 0.99 V over the span at tt), so the least chord is 110 to 130 MHz/V and the span 420 to 446 counts.
      - high
-     - Kv is read from the swept ring curve at the real node voltage. The ring runs near threshold with wide devices and a MIM-dominated load, so its node stays within 0.6 to 1.0 V and rises by under 15% across the span.
-     - adc_dc rows kv and span at every corner, with each ring's node voltage printed at each input; the predicted least chord printed by sizing/ring.py at each corner
+     - Kv is read from the swept ring curve at the real node voltage. The ring runs near threshold with wide devices. The plan's MIM-dominated load became a gate load (third table), and the node runs 0.56 to 1.03 V over the corners, with up to 29 % rise at ff_hot.
+     - adc_dc rows kv, kv_ss_hot and span on the extracted core, with each ring's node voltage printed at each input; ring_core row kv; make crossings, which includes ss hot and low resistors cold (doc/results)
    * - 2
      - Third order from the bend in f(I). A 46% node rise gives -43 to -49 dBc of third harmonic at -1 dBFS, so SNDR of 42 to 48 dB. A 20 mV offset turns it into -46 dBc of second order.
      - high
@@ -39,12 +39,12 @@ First review
      - A tap can toggle twice in a clock although f < fs/2. Ring asymmetry and restorer skew make 3.8 to 3.97 ns pulses at 120 MHz, and 2 to 18 counts are lost in 100 clocks.
      - medium
      - Shortest restored phase at least 4.1 ns, highest ring frequency about 110 MHz, restorer with equal edge delays.
-     - adc_dc row count_error and its printed shortest_phase_ns
+     - adc_dc rows count_error, shortest_phase and count_error_mismatch (four samples at ff_hot with 1.62 V)
    * - 6
      - Modulation depth follows the resistor corner. At low resistors and -40 C the low ring gets 3.7 uA, and a 1% error in I0 is 22% of the fold branch.
      - medium
      - The fold current follows 1/Rd through a replica of the degenerated pair, so fc/Kv holds across corners. The restorer is sized for the lowest ring current.
-     - adc_dc printed fmin_mhz and row count_error at every corner; the crossing at low resistors and cold (not run yet)
+     - adc_dc printed fmin_mhz and row count_error at every corner; make crossings at ss and tt with low resistors at -40 C (doc/results)
    * - 7
      - Supply shift misses the restorers' Miller charge. Tap-driven pull-downs swing 0 to VDD, and 5 MOhm tails add about 0.7% through the fold, giving 1.45% to 2.2% against 2%.
      - medium
