@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ringadc.toml
 BUILD := build
 
-.PHONY: all tables rtl test signoff tone crossings mismatch tone-corners layout plots check clean
+.PHONY: all tables rtl test signoff tone crossings mismatch tone-corners layout plots check clean model model-sweeps decimator-bench flow
 
 all: rtl
 
@@ -25,7 +25,8 @@ test: rtl
 
 # every configuration in signoff/, side by side, each with its own log
 # signoff exits 0 on PASS and OPEN only, so any other status fails; the open items are printed either way
-# the core's configuration takes a quarter of the cores, so the whole converter's long tone run is never starved
+# the core's configuration takes a quarter of the cores and the converter's all but one, so the two overlap by one
+# job while the core's shorter run lasts and the converter has the machine after it
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 CORE_JOBS := $(shell echo $$(( $(CORES) / 4 > 0 ? $(CORES) / 4 : 1 )))
@@ -34,7 +35,7 @@ signoff: rtl layout
 	mkdir -p $(BUILD)
 	jobs=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  cores=$$(( $(CORES) - $(CORE_JOBS) )); [ $$name = ring_core ] && cores=$(CORE_JOBS); \
+	  cores=$$(( $(CORES) > 1 ? $(CORES) - 1 : 1 )); [ $$name = ring_core ] && cores=$(CORE_JOBS); \
 	  signoff run -j $$cores $$config > $(BUILD)/$$name.signoff.log 2>&1 & jobs="$$jobs $$!:$$name"; \
 	done; \
 	status=0; for job in $$jobs; do \
@@ -58,6 +59,27 @@ mismatch:
 # CORNERS=ss_cold runs one of the two
 tone-corners:
 	CORNERS="$(CORNERS)" TABLE="$(TABLE)" $(PYTHON) tools/tone_corners.py
+
+# behavioural model, one run; PARAMS=FILE reads a fitted parameter file, and any variable below overrides it
+# lists take commas (CURVE_A=55e6,150e6,0,0,0); CLOCKS=N writes per-clock counts, WORDS=0 skips the decimated record
+MODEL_VARIABLES := PARAMS WORDS CLOCKS CLOCK_HZ DC DBFS TONE_HZ BAND SEED CURVE_A CURVE_B RISE_A RISE_B HIGH_A HIGH_B \
+  PHASE_A PHASE_B DIFFERENCE_NOISE COMMON_NOISE COMMON_SCALE_A COMMON_SCALE_B
+MODEL_OPTIONS := $(foreach variable,$(MODEL_VARIABLES),$(if $($(variable)),--$(subst _,-,$(shell echo $(variable) | tr A-Z a-z)) $($(variable))))
+
+model:
+	$(PYTHON) -m ringadc.model --out $(BUILD)/model $(MODEL_OPTIONS) $(if $(RING_B_SILENT),--ring-b-silent)
+
+# SNDR against amplitude and bandwidth from the model, PARAMS=FILE for fitted parameters
+model-sweeps:
+	PARAMS="$(PARAMS)" TABLE="$(TABLE)" $(PYTHON) tools/model_sweeps.py
+
+# decimator: self-checking bench, and the OpenROAD flow on two cores
+decimator-bench:
+	$(PYTHON) benches/decimator_bench.py
+
+FLOW_CORES ?= 2
+flow:
+	NUM_CORES=$(FLOW_CORES) bash flow/decimator_flow.sh
 
 # ring_core drawing and its picture (needs gdstk)
 layout:

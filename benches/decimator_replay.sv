@@ -3,6 +3,9 @@
 module decimator_replay;
   localparam int MaxClocks = 1 << 16;
 
+  // the fdc bits change this long after the rising edge at the clk pin
+  localparam realtime FdcDelay = 0.45ns;
+
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic [4:0] fdc_a = '0;
@@ -33,12 +36,12 @@ module decimator_replay;
     rst_n = 1'b1;
 
     for (int k = 0; k < clocks; k++) begin
-      @(negedge clk);
+      @(posedge clk);
       if ($isunknown(bits[k])) begin
         $display("replay error: clock %0d has no bits", k);
         $fatal(1);
       end
-      {fdc_a, fdc_b} = bits[k];
+      #(FdcDelay) {fdc_a, fdc_b} = bits[k];
     end
     repeat (3) @(negedge clk);
     $fclose(words);

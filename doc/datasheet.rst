@@ -5,7 +5,15 @@ eurhythm-ringadc digitizes a core supply rail of 0.6 to 1.0 V into a 13-bit sign
 
 Each ring has five inverter stages on its own supply node, which its mirrored current source feeds. Each stage output is loaded by the gate of an lvt NMOS, so the stage load follows the gate oxide rather than the MIM capacitor corner. ring_core holds both rings, their restorers, stop switches and dummies, and the output current sources, and is drawn (layout/ring_core.py). The other blocks are schematics.
 
-Figures in this datasheet name the bench and the run that made them. Unless a figure says otherwise it comes from ``make check`` (``signoff run`` on signoff/ringadc.toml and signoff/ring_core.toml), in which ring_core is simulated from its extracted layout and the other blocks from their schematics with estimated wire loads.
+.. code-block:: text
+
+    vin --200R--> divider --va--+                        +--> ring_core A --> 5 restored taps --> fdc_slice x5 --> fdc_a[4:0] --+
+                                +--> transconductor -----+                                                                      +--> decimator --> dout[12:0], dout_valid
+    vref --100R-> divider --vb--+   (split-source pair,  +--> ring_core B --> 5 restored taps --> fdc_slice x5 --> fdc_b[4:0] --+
+                                     fold, 1/Rd fold reference)
+    ibias --> bias_mirror --> tail, fold and cascode biases        clk --> clock_buffer --> 20 TSPC flip-flops;  en --> ring_core
+
+Figures in this datasheet name the bench and the run that made them, and say whether they come from the extracted layout, the schematic or the behavioural model. Unless a figure says otherwise it comes from ``make check`` (``signoff run`` on signoff/ringadc.toml and signoff/ring_core.toml), in which ring_core is simulated from its extracted layout and the other blocks from their schematics with estimated wire loads. The model's figures come from curves, tap timing and noise fitted at the same corner and sample on that same circuit.
 
 Ports
 -----
@@ -36,10 +44,60 @@ Ports
      - high runs both rings; low holds one tap of each ring low
    * - fdc_a0 to fdc_a4, fdc_b0 to fdc_b4
      - logic outputs
-     - FDC bits of rings A and B, changing shortly after each rising clock edge and stable by its falling edge
+     - FDC bits of rings A and B, changing 0.27 to 1.16 ns after each rising edge at clk (see Timing)
+   * - rst_n
+     - decimator input
+     - asynchronous reset, active low
    * - dout[12:0], dout_valid
      - decimator outputs
-     - signed word, and a strobe high for one clock in 25
+     - signed word in two's complement, and a strobe high for one clock in 25, both from rising clk edges
+
+Timing
+------
+
+The clock at clk drives the clock buffer of the FDC slices and the decimator's own clock tree. Each FDC output changes at most once a clock, after the clock buffer, the TSPC clock-to-q and the XOR. The decimator takes the FDC bits on the falling edge of its clock and passes them to the rising edge with no logic between, so the bits need only be settled before the falling edge.
+
+.. list-table:: FDC output window after the rising edge at clk (fdc_window, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Earliest change (ns)
+     - Latest change (ns)
+     - Slowest 10 to 90 % edge (ns)
+   * - tt
+     - 0.372
+     - 1.019
+     - 0.180
+   * - ss_cold
+     - 0.532
+     - 0.823
+     - 0.281
+   * - ff_hot
+     - 0.294
+     - 1.161
+     - 0.145
+
+The latest changes at tt and ff_hot come from a tap edge that falls inside the first flip-flop's aperture, whose output then resolves late. With ff transistors at 1.98 V and -40 C the earliest change is 0.274 ns (``make crossings BENCHES=fdc_window``, doc/results/crossings_fdc_window.csv). The decimator's constraints take the bits as changing from 0.25 to 1.20 ns after the rising edge, and rows fdc_window_early, fdc_window_early_cold and fdc_window_late hold the circuit to that window at every corner and at -40 C with ff transistors.
+
+dout and dout_valid change on rising clk edges, and dout_valid is high for one clock in 25. A single count in the FDC bits at clock n reaches the words strobed at clocks n + 76 and n + 101, and the group delay from the FDC bits to the word is 82 clocks (328 ns), of which 24 are the sinc-squared filter's own (an Icarus run of rtl/decimator.sv with one count, a scratch bench not kept). The first four words after rst_n is released hold the filter's fill from zero.
+
+The decimator was placed and routed by the kit's stock OpenROAD flow for sky130hd (``make flow``, decimator_flow) and timed one Liberty corner at a time with a 5 % derate. It holds 632 cells in 7506 um2 and routes with no violation.
+
+.. list-table:: Decimator timing at 250 MHz, routed (decimator_flow)
+   :header-rows: 1
+
+   * - Liberty corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+   * - ss_100C_1v60
+     - +0.622
+     - +0.641
+   * - ss_n40C_1v60
+     - +0.431
+     - +0.649
+   * - ff_n40C_1v95
+     - not judged
+     - +0.194
 
 Operating conditions
 --------------------
@@ -58,112 +116,226 @@ Performance
      - ss_cold
      - ff_hot
      - Bench
+     - Source
    * - Kv per ring, least chord (MHz/V)
      - at least 150
      - 182.2
      - 162.3
      - 199.9
      - adc_dc
+     - extracted
    * - Kv per ring at 125 C, ss with high passives (MHz/V)
      - at least 150
      -
      - 164.1
      -
      - adc_dc
+     - extracted
    * - Highest ring frequency (MHz)
      - at most 120
      - 102.6
      - 89.2
      - 110.5
      - adc_dc
+     - extracted
    * - Highest ring frequency at -40 C, ff with low passives (MHz)
      - at most 120
      -
      -
      - 111.0
      - adc_dc
+     - extracted
    * - Lowest ring frequency (MHz)
      -
      - 23.3
      - 19.5
      - 21.4
      - adc_dc
+     - extracted
    * - Differential count over 100 clocks, 1.0 V less 0.6 V
      - at least 480
      - 629
      - 552
      - 706
      - adc_dc
+     - extracted
    * - FDC count error against tap edges, 100 clocks
      - at most 2
      - 1
      - 0
      - 0
      - adc_dc
+     - extracted
    * - Shortest restored tap phase (ns)
      - at least 4.1
      - 4.67
      - 5.13
      - 4.26
      - adc_dc
+     - extracted
    * - Fitted HD2 and HD3 at -1 dBFS (dBc)
      - at most -48
      - -63.7, -79.8
      - -61.2, -59.6
      - -77.9, -64.2
      - adc_dc
+     - extracted
    * - Fitted HD2 and HD3 at -1 dBFS, 1.62 V (dBc)
      - at most -48
      -
      -
      - -67.1, -63.4
      - adc_dc
+     - extracted
    * - Power, decimator excluded (mW)
      - at most 1.6 at tt
      - 0.98
      -
      -
      - adc_dc
+     - extracted
    * - Mid-input frequency shift, 1.62 to 1.98 V, worst of -40 and 125 C (%)
      - at most 2
      - 0.40
      - 0.30
      - 0.45
      - ring_supply
+     - extracted
    * - Start-up to full swing (ns)
      - at most 50
      - 27.0
      - 30.6
      - 44.2
      - ring_startup
+     - extracted
    * - SNDR in 2.5 MHz, -1 dBFS tone (dB)
      - at least 44
      - 48.6
      - 50.5
      - 49.8
      - adc_tone
+     - extracted
    * - Third harmonic at -1 dBFS (dBc)
      -
      - -49.8
      - -51.3
      - -50.6
      - adc_tone
+     - extracted
    * - Lowest -3 dB bandwidth of the ring currents over the span (MHz)
      - 2.5, printed only
      - 7.97
      - 8.57
      - 7.48
      - fe_bandwidth
+     - schematic
+   * - SNDR in 2.5 MHz, -1 dBFS 200 kHz tone, 4096 words (dB)
+     - at least 44 (50 stretch)
+     - 55.98
+     - 53.58
+     - 56.24
+     - adc_model
+     - model
+   * - The same, least of eight mismatch samples (dB)
+     - at least 44
+     - 53.27
+     -
+     -
+     - adc_model
+     - model
+   * - Model against transistors, A minus B over 100 clocks, share of span (%)
+     - at most 1
+     - 0.318
+     - 0.181
+     - 0.142
+     - adc_agreement
+     - model and extracted
+   * - SQNR in 2.5 MHz, ideal parameters (dB)
+     - 55.7 to 58.7
+     - 58.34
+     -
+     -
+     - model_ideal
+     - model
+   * - SQNR gained when the band is halved, ideal parameters (dB)
+     - 8 to 10
+     - 8.96
+     -
+     -
+     - model_ideal
+     - model
 
 The tone at ss_cold and ff_hot comes from ``make tone-corners`` (doc/results/tone_corners.csv), the rest from ``make check``. fe_bandwidth simulates the front end alone from its schematic, loaded by copies of the ring sources. With mismatch at ff_hot and 1.62 V, four fixed-seed samples counted at most 1 edge wrong in 100 clocks (row count_error_mismatch). The corner crossings and the tt mismatch run are in doc/results (crossings.csv, crossings_fdc_aperture.csv, mismatch.csv).
 
 The drawn core alone, fed by the schematic front end (signoff/ring_core.toml), has a least Kv chord of 182.4, 161.9 and 199.9 MHz/V at tt, ss_cold and ff_hot (core_dc). Its rings do not pull each other: near the equal-frequency input the differential frequency's slope across 1 and 2 mV is 1.005 to 1.008 times its slope across 5 mV (ring_lock_zone). It measures 63.5 x 67.0 um (4256 um2).
 
-Gain and offset are untrimmed. The fitted differential gain is 392 MHz/V at tt, 347 at ss_cold and 443 at ff_hot (adc_dc). The input-referred offset is +1.8, +1.6 and +2.0 mV at tt, ss_cold and ff_hot, most of it from the 200 ohm rail source and the 100 ohm reference source on unequal loads. The -1 dBFS tone at tt peaks at 1750 counts of word (adc_tone), so full scale (0.2 V either side of the reference) reads about 1960 counts. With the decimator's gain of 625 the word can never pass 3125.
+Gain and offset are untrimmed. The word gain is 9815 LSB/V at tt, 8623 at ss_cold and 11038 at ff_hot, which is 0, -12.1 and +12.5 % against the typical 9815 LSB/V (adc_model, from the curves fitted on the extracted core). Full scale (0.2 V either side of the reference) therefore reads about 1960 words at tt, 1720 at ss_cold and 2210 at ff_hot, and with the decimator's gain of 625 the word can never pass 3125. The input-referred offset is +1.78, +1.61 and +1.96 mV at tt, ss_cold and ff_hot (adc_model; adc_dc gives +1.8, +1.6 and +2.0 mV from its five inputs), most of it from the 200 ohm rail source and the 100 ohm reference source on unequal loads. The -1 dBFS tone at tt peaks at 1750 words (adc_tone).
+
+.. list-table:: Untrimmed spread with mismatch, eight fixed-seed samples at tt
+   :header-rows: 1
+
+   * - Figure
+     - Model (adc_model, sigma)
+     - Transistors (make mismatch, adc_dc, sigma)
+   * - Offset (mV)
+     - 5.76
+     - 4.0
+   * - Gain error (%)
+     - 1.80
+     - 2.1
+
+The two runs draw their mismatch on different netlists (the fitting deck and the whole circuit), so their samples are not the same circuits and the two columns are two estimates of one spread.
+
+.. list-table:: Power by block at mid input, 1.8 V (adc_power at tt)
+   :header-rows: 1
+
+   * - Block
+     - Power (mW)
+   * - dividers, from vin and vref
+     - 0.050
+   * - bias mirror, fold reference and transconductor
+     - 0.361
+   * - ring_core (rings, restorers and ring sources)
+     - 0.197
+   * - 10 FDC slices
+     - 0.167
+   * - clock buffer
+     - 0.204
+   * - total, decimator excluded
+     - 0.979
 
 Each ring's supply node runs from 0.74 to 0.86 V over the span at tt, 0.92 to 1.03 V at ss_cold and 0.56 to 0.71 V at ff_hot (adc_dc). The restorers toggle down to a node of about 0.52 V at ff, 125 C and 1.98 V (ring alone with its current forced, scratch runs of the ``sizing/ring.py`` deck not kept in the project), which is the floor that sets the lowest ring current.
 
 The bias and transconductor take about 1 us to settle from power-up, because pbias charges the tail gates from the 10 uA bias (front end alone, schematic, ``python3 sizing/frontend.py``). No block in the IP is self-biased, and it contains no feedback amplifier.
+
+Behavioural model
+-----------------
+
+The model (model/ringadc_model.sv, run in Icarus with rtl/decimator.sv) advances one phase integrator a ring every clock by the ring's frequency at the input of that clock. Each ring has five taps, each high over its own fitted share of the ring's phase, and each tap has an FDC (a sample at the clock, a delayed copy and their XOR) whose bits feed the decimator RTL unchanged. Long records (the 4096-word tones at every corner and sample, and the sweeps below) use the model, because a tone of that length on transistors would take days.
+
+adc_model fits the model once for every corner and mismatch sample, in one ngspice run of the front end and the extracted ring_core with the FDC slices as tap loads and the clock held. Nine DC inputs from 0.6 to 1.0 V give each ring's frequency from a straight-line fit through its tap edges, and a polynomial of fourth degree in vin - 0.8 V goes through the nine points (largest residual 4.2 to 14.9 kHz). Each tap's rising edge and high share are read against tap 0 at 0.8 V. The ten tap edges of a period sit within 1.3 to 3.1 % of a period of even spacing.
+
+The frequency noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Three .noise runs at 0.8 V, with the rings stopped, take the noise of each ring's supply node and of their difference over 2.44 kHz to 2.5 MHz. Only the generators of the dividers, the bias, the transconductor and the ring sources are summed, and each is referred to vin. The difference becomes white frequency noise on f_a - f_b through the two rings' slopes and is applied half to each ring in antiphase. The common mode, from the same generators, is one shared draw that moves each ring by its own slope, so that it cancels in the difference only as far as the slopes match. The draws come from fixed seeds.
+
+.. list-table:: Noise estimate from .noise, referred to vin, 2.44 kHz to 2.5 MHz (adc_model, extracted core)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Difference (uV rms)
+     - 137.8
+     - 131.6
+     - 148.8
+   * - Common mode (uV rms)
+     - 473.9
+     - 453.8
+     - 501.0
+
+The model leaves out the rings' own phase noise and jitter, the clock's jitter, the front end's bandwidth (7.5 MHz or more against a 200 kHz tone), the tap timing's change with frequency (it keeps the timing at 0.8 V), metastability in the first flip-flop, and any coupling between the rings. It is checked against the transistors at every corner by adc_agreement, which counts A minus B over 100 clocks at five DC inputs on the whole circuit and in the model fitted at that corner.
+
+With ideal parameters (Kv of 150 MHz/V a ring, 55 MHz at mid input, -1 dBFS, no noise, no decimation) the model gives 58.3 dB of SQNR in 2.5 MHz against the closed form's 57.2 dB, and 9.0 dB more when the band is halved (model_ideal). The closed form is equation 2.17 of Yoder, Ismail and Khalil, VCO-Based Quantizers Using Frequency-to-Digital and Time-to-Digital Converters, section 2.2, with 3 dB added for the pair. The figure pools four fixed pairs of ring start phases, because a noise-free ring swept by a slow tone leaves an error that is not white.
 
 Crossings and mismatch
 ----------------------
@@ -362,10 +534,16 @@ adc_dc at tt with eight fixed-seed mismatch samples (``make mismatch``, ring_cor
 Plots
 -----
 
-The tuning curves and the tt spectrum are drawn by ``make plots`` from the sign-off run of ``make check`` (ring_core extracted). The layout plot is written by ``make layout``.
+``make plots`` draws the tuning curves (adc_dc at the three corners, extracted), the tt tone spectrum of the whole circuit (adc_tone, extracted) and the model's spectrum at its worst corner (adc_model) from the sign-off run of ``make check``. The sweeps of SNDR against input amplitude and against bandwidth come from ``make model-sweeps`` with the parameters that adc_model fitted at that worst corner (doc/results/model_sweeps.csv). The layout plot is written by ``make layout``.
 
 .. image:: plots/tuning.png
+
+.. image:: plots/model_spectrum.png
+
+.. image:: plots/model_sweeps.png
 
 .. image:: plots/tone_spectrum.png
 
 .. image:: plots/ring_core_layout.png
+
+In the amplitude sweep the model reads less at -15 dBFS than at -20 dBFS. There the rings swing through 50 MHz, where each ring gives exactly two counts a clock and its quantization error repeats instead of being spread by the phase. With both rings' curves moved up by 4 MHz the same input reads 44.3 dB against 37.6 dB (a scratch run of the model at ss_cold). The effect has not been looked for on transistors, whose own ring jitter the model leaves out.

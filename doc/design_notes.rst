@@ -107,3 +107,28 @@ Crossing runs pinned to their point
 -----------------------------------
 
 The first ``make crossings`` ran every bench with the crossing's temperature and supply pinned through ``--at``. signoff refused the supply for ring_supply, whose deck steps its own supply between vdd_low and vdd_high, so all six ring_supply runs failed and stand in doc/results/crossings.csv as failed. The script now pins only the temperature for ring_supply, and its six runs were repeated into doc/results/crossings_ring_supply.csv.
+
+FDC bits raced the decimator's clock tree
+-----------------------------------------
+
+The FDC outputs change 0.29 to 1.16 ns after the rising edge at the clk pin (fdc_window at ff_hot), and the decimator's clock tree reaches its flip-flops 0.3 to 0.8 ns after the same edge, so an input register on the rising edge raced hold at every clock. The replay bench drove the bits at the falling edge and could not see it. The decimator now takes the FDC bits on the falling edge and passes them to the rising edge with no logic between, and the flow's input delays come from the fdc_window figures. The words and their latency did not change.
+
+Integrator carry short at ss_n40C_1v60
+--------------------------------------
+
+The stock flow mapped the integrators' adders to the kit's full-adder and majority cells, about 0.9 ns a carry bit at ss_n40C_1v60, and the routed setup slack was -3.6 ns. With those cells kept out of synthesis and abc aiming at 400 ps, the 7-bit low halves of the integrators still left a nine-gate carry chain, and the second integrator's low carry missed by 74 ps (658 cells). An abc target of 250 ps gave the same netlist. Each integrator is now cut into parts of 5, 4 and 4 bits with registered carries, and the comb input register loads one clock after the strobe, so the combs hold a 24-clock multicycle path. The routed slack is +0.43 ns at ss_n40C_1v60 and +0.62 ns at ss_100C_1v60, and hold +0.19 ns at ff_n40C_1v95, with no route violation and 632 cells (``make flow``). The words and their latency are unchanged, which an Icarus run of the old and new RTL side by side showed over 200,000 clocks with resets mid-stream (scratch bench, not kept).
+
+Ideal model read above the closed form
+--------------------------------------
+
+With ideal parameters and a single pair of ring start phases, model_ideal read between 57.7 and 58.8 dB, against the closed form's 57.2 dB and a limit of 58.7 dB. A noise-free ring swept slowly by the tone leaves a quantization error that is not white, and a white uniform error in a numpy copy of the same equations gave the closed form's 54.0 dB a ring. The bench pools four fixed pairs of start phases and reads 58.3 dB (ten random sets of four gave 58.1 to 58.6 dB).
+
+FDC window earlier than the constraint when cold
+-------------------------------------------------
+
+The decimator's constraints first took 0.29 ns, the earliest FDC output change at ff_hot, as the smallest input delay. ``make crossings BENCHES=fdc_window`` then gave 0.274 ns with ff transistors at 1.98 V and -40 C (doc/results/crossings_fdc_window.csv). The smallest input delay is now 0.25 ns, and row fdc_window_early_cold holds that case. Because the bits are captured on the falling edge, the hold check against them has about 2 ns of room either way.
+
+Agreement deck ran at the typical supply
+----------------------------------------
+
+adc_agreement builds its transistor deck from adc_dc's, which sets vdd to 1.8 V for runs by hand. In the first runs that line followed the corner's header and overrode it, so ss_cold and ff_hot ran at 1.8 V. The slow ring then ran 4 % slower and the fast ring 0.6 % faster than the fit at 1.62 V, and the agreement read 1.06 % of span at ss_cold against at most 1 %. The command now removes the deck's own vdd, so the header's supply holds. A fit with the clock running instead of held moved the ring frequencies by under 1e-4 (ss_cold), so the clock was not the cause and the fit keeps it held.

@@ -24,7 +24,7 @@ First review
      - Third order from the bend in f(I). A 46% node rise gives -43 to -49 dBc of third harmonic at -1 dBFS, so SNDR of 42 to 48 dB. A 20 mV offset turns it into -46 dBc of second order.
      - high
      - Node rise under 15%, the pair's compressive third order set against the rings' expansive one through Rd, a budget of -52 dBc from the swept curves, offset under 5 mV sigma, and fitted curves in the model.
-     - adc_tone row tone with its printed hd3_dbc; adc_model rows sndr and sndr_mismatch (model not built yet, listed in signoff/pending)
+     - adc_tone row tone with its printed hd3_dbc; adc_model rows sndr at every corner and sndr_mismatch over eight samples, from curves fitted on the extracted core; adc_dc rows hd2_fit and hd3_fit
    * - 3
      - Transconductor region does not fit Rd. Rd of 8 kOhm leaves 2/gm = 2 kOhm, a gm/ID of 25 at 40 uA and a W/L of about 1800.
      - medium
@@ -33,8 +33,8 @@ First review
    * - 4
      - Decimator setup fails at 250 MHz. At ss_n40C_1v60 with a 5% derate about 2.7 ns is left for logic, against 4.8 ns for popcount, subtraction and a 13-bit addition in one cycle.
      - high
-     - Popcounts and difference registered, integrators split with a registered carry, combs at the output rate under an enable with a multicycle path.
-     - decimator_flow rows setup_slack and hold_slack (flow not built yet, listed in signoff/pending)
+     - Popcounts and difference registered, integrators split in three parts with registered carries, combs at the output rate under an enable with a multicycle path.
+     - decimator_flow rows setup_slack, hold_slack and route_violations, routed and timed at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95
    * - 5
      - A tap can toggle twice in a clock although f < fs/2. Ring asymmetry and restorer skew make 3.8 to 3.97 ns pulses at 120 MHz, and 2 to 18 counts are lost in 100 clocks.
      - medium
@@ -54,7 +54,7 @@ First review
      - Noise budget does not close at 125 C. Thermal noise is 161 uV rms and sink flicker at L = 2 um adds 207 uV, against 200 uV.
      - medium
      - Sinks of L of 8 um or more at gm/ID of 5 or less, divider units of about 10 kOhm, a pair of 50 um2 or more, the budget stated at 125 C.
-     - the noise estimate of adc_model from .noise at ff_hot, and row sndr_stretch (model not built yet, listed in signoff/pending)
+     - adc_model figure noise_estimate_uv (from .noise, at every corner) and rows sndr and sndr_stretch, which carry that noise
 
 Second reading
 --------------
@@ -81,8 +81,8 @@ Second reading
    * - 3
      - Separate noise figures for each ring understate the differential noise. Noise from the dividers, Rd and the pair reaches the rings in antiphase, so two independent sources give 1.41 n where the difference carries 2 n, and shared bias noise is counted as differential when it should cancel.
      - medium
-     - Not built yet. The model must take .noise of the difference of the two ring currents and apply it antiphase, half to each ring, and apply common-mode noise from one shared source.
-     - listed in signoff/pending as noise_antiphase, to be covered by adc_model rows sndr and sndr_mismatch
+     - Fixed. adc_model takes .noise of the two ring nodes and of their difference, referred to vin, from the front end's and the ring sources' generators. The difference is applied antiphase, half to each ring, and the common mode from one shared draw scaled by each ring's slope.
+     - adc_model rows sndr and sndr_mismatch, with figures noise_estimate_uv and noise_common_estimate_uv
 
 Corner runs of the first whole circuit
 --------------------------------------
@@ -153,3 +153,23 @@ The change of the stage load from a MIM to a gate, the wider restorer pull-downs
      - low
      - The datasheet gives the vref input resistance and this sensitivity.
      - adc_dc figure offset_mv
+
+Review of the decimator interface
+---------------------------------
+
+A review of the timing between the FDC slices and the decimator, made when the decimator's bench and flow were built, found the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - The FDC bits change after the clock buffer, the TSPC clock-to-q and the XOR, 0.27 to 1.16 ns after the rising edge at the clk pin, and the decimator's input register captured them on the rising edge of its own clock tree, whose insertion delay is of the same size. That is a hold race at every edge, and the replay bench, with ideal delays, cannot see it.
+     - high
+     - The decimator takes the FDC bits on the falling edge and passes them to the rising edge with no logic between. The flow's input delays bound the FDC output window, 0.25 ns at least and 1.20 ns at most after the rising edge.
+     - fdc_window rows fdc_window_early and fdc_window_late at every corner and fdc_window_early_cold at ff, 1.98 V, -40 C; make crossings BENCHES=fdc_window (doc/results); decimator_flow rows setup_slack and hold_slack

@@ -8,27 +8,44 @@ module decimator (
 );
 
     localparam int WIDTH = 13;
-    localparam int LOW = 7;
-    localparam int HIGH = WIDTH - LOW;
+    localparam int LOW = 5;
+    localparam int MIDDLE = 4;
+    localparam int HIGH = WIDTH - LOW - MIDDLE;
     localparam logic [4:0] LAST_PHASE = 5'd24;
 
     function automatic logic [2:0] popcount(input logic [4:0] bits);
         popcount = {2'b00, bits[0]} + {2'b00, bits[1]} + {2'b00, bits[2]} + {2'b00, bits[3]} + {2'b00, bits[4]};
     endfunction
 
-    logic [4:0] bits_a, bits_b;
+    logic [4:0] fall_a, fall_b, bits_a, bits_b;
     logic [2:0] count_a, count_b;
     logic [3:0] difference;
-    logic       difference_sign;
+    logic       difference_sign, difference_sign_late;
 
-    logic [LOW-1:0]  first_low, second_low, second_low_late;
-    logic [HIGH-1:0] first_high, second_high;
-    logic            first_carry, second_carry;
-    logic [LOW:0]    first_sum, second_sum;
+    logic [LOW-1:0]    first_low, second_low, second_low_late, second_low_later;
+    logic [MIDDLE-1:0] first_middle, second_middle, second_middle_late;
+    logic [HIGH-1:0]   first_high, second_high;
+    logic              first_low_carry, first_middle_carry, second_low_carry, second_middle_carry;
+    logic [LOW:0]      first_low_sum, second_low_sum;
+    logic [MIDDLE:0]   first_middle_sum, second_middle_sum;
 
     logic [4:0]       phase;
-    logic             strobe;
+    logic             strobe, capture;
     logic [WIDTH-1:0] sample, sample_last, comb, comb_last;
+
+    // input capture
+    // the fdc bits change 0.25 to 1.2 ns after the rising edge, about when this block's own clock tree
+    // delivers it, so they are captured on the falling edge and passed to the rising edge with no
+    // logic between.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fall_a <= '0;
+            fall_b <= '0;
+        end else begin
+            fall_a <= fdc_a;
+            fall_b <= fdc_b;
+        end
+    end
 
     // input register, popcount, difference
     always_ff @(posedge clk or negedge rst_n) begin
@@ -39,8 +56,8 @@ module decimator (
             count_b <= '0;
             difference <= '0;
         end else begin
-            bits_a <= fdc_a;
-            bits_b <= fdc_b;
+            bits_a <= fall_a;
+            bits_b <= fall_b;
             count_a <= popcount(bits_a);
             count_b <= popcount(bits_b);
             difference <= {1'b0, count_a} - {1'b0, count_b};
@@ -48,31 +65,48 @@ module decimator (
     end
 
     // integrators
-    // the high halves run one clock behind the low halves and take the registered carry, so no
-    // adder spans more than seven bits. the second integrator adds the first one's halves as they
-    // stand, which keeps the same skew, and its low half is delayed once to rebuild the word.
-    assign first_sum = {1'b0, first_low} + {1'b0, {(LOW - 4){difference[3]}}, difference};
-    assign second_sum = {1'b0, second_low} + {1'b0, first_low};
+    // each integrator is cut into low, middle and high parts with registered carries between them,
+    // so no adder spans more than five bits. every part runs one clock behind the part below it and
+    // gets the sign of the difference delayed to match. the second integrator adds the first one's
+    // parts as they stand, which keeps the same skew, and its lower parts are delayed to rebuild the word.
+    assign first_low_sum = {1'b0, first_low} + {1'b0, {(LOW - 4){difference[3]}}, difference};
+    assign first_middle_sum = {1'b0, first_middle} + {1'b0, {MIDDLE{difference_sign}}} + {{MIDDLE{1'b0}}, first_low_carry};
+    assign second_low_sum = {1'b0, second_low} + {1'b0, first_low};
+    assign second_middle_sum = {1'b0, second_middle} + {1'b0, first_middle} + {{MIDDLE{1'b0}}, second_low_carry};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             difference_sign <= 1'b0;
+            difference_sign_late <= 1'b0;
             first_low <= '0;
-            first_carry <= 1'b0;
+            first_low_carry <= 1'b0;
+            first_middle <= '0;
+            first_middle_carry <= 1'b0;
             first_high <= '0;
             second_low <= '0;
-            second_carry <= 1'b0;
+            second_low_carry <= 1'b0;
+            second_middle <= '0;
+            second_middle_carry <= 1'b0;
             second_high <= '0;
             second_low_late <= '0;
+            second_low_later <= '0;
+            second_middle_late <= '0;
         end else begin
             difference_sign <= difference[3];
-            first_low <= first_sum[LOW-1:0];
-            first_carry <= first_sum[LOW];
-            first_high <= first_high + {HIGH{difference_sign}} + {{(HIGH - 1){1'b0}}, first_carry};
-            second_low <= second_sum[LOW-1:0];
-            second_carry <= second_sum[LOW];
-            second_high <= second_high + first_high + {{(HIGH - 1){1'b0}}, second_carry};
+            difference_sign_late <= difference_sign;
+            first_low <= first_low_sum[LOW-1:0];
+            first_low_carry <= first_low_sum[LOW];
+            first_middle <= first_middle_sum[MIDDLE-1:0];
+            first_middle_carry <= first_middle_sum[MIDDLE];
+            first_high <= first_high + {HIGH{difference_sign_late}} + {{(HIGH - 1){1'b0}}, first_middle_carry};
+            second_low <= second_low_sum[LOW-1:0];
+            second_low_carry <= second_low_sum[LOW];
+            second_middle <= second_middle_sum[MIDDLE-1:0];
+            second_middle_carry <= second_middle_sum[MIDDLE];
+            second_high <= second_high + first_high + {{(HIGH - 1){1'b0}}, second_middle_carry};
             second_low_late <= second_low;
+            second_low_later <= second_low_late;
+            second_middle_late <= second_middle;
         end
     end
 
@@ -81,15 +115,18 @@ module decimator (
         if (!rst_n) begin
             phase <= '0;
             strobe <= 1'b0;
+            capture <= 1'b0;
         end else begin
             phase <= (phase == LAST_PHASE) ? '0 : phase + 5'd1;
             strobe <= (phase == LAST_PHASE - 5'd1);
+            capture <= strobe;
         end
     end
 
     // combs
-    // sample, sample_last, comb and comb_last change only under strobe, so the two subtractions
-    // are 25-cycle multicycle paths.
+    // the high part of the word is complete one clock after strobe, so sample loads under capture
+    // and is read 24 clocks later. sample_last, comb, comb_last and dout change only under strobe,
+    // so the two subtractions are multicycle paths.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sample <= '0;
@@ -100,8 +137,8 @@ module decimator (
             dout_valid <= 1'b0;
         end else begin
             dout_valid <= strobe;
+            if (capture) sample <= {second_high, second_middle_late, second_low_later};
             if (strobe) begin
-                sample <= {second_high, second_low_late};
                 sample_last <= sample;
                 comb <= sample - sample_last;
                 comb_last <= comb;

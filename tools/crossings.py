@@ -28,6 +28,7 @@ BENCHES = {
     "ring_supply": ("ringadc", ["shift_pct"]),
     "ring_startup": ("ringadc", ["settle_ns"]),
     "fdc_aperture": ("ringadc", ["aperture_misses"]),
+    "fdc_window": ("ringadc", ["fdc_delay_min_ns", "fdc_delay_max_ns"]),
     "core_dc": ("ring_core", TUNING),
 }
 

@@ -1,0 +1,51 @@
+adc_fit: front end and ring_core at nine DC inputs, tap edges and .noise of the ring nodes
+.include @HEADER@
+.include @NETLIST@
+
+.param vin_level=0.8
+
+* supplies and bench signals
+* the clock is held low, because with it running the ring frequencies moved by under 1e-4 and the
+* fitted model's sndr by 0.3 db at ss_cold, for twice the run time
+vvdd vdd 0 {vdd}
+vvin vin_source 0 dc {vin_level} ac 1
+rvin vin_source vin 200
+vvref vref_source 0 0.8
+rvref vref_source vref 100
+iibias vdd ibias 10u
+vclk clk 0 0
+ven en_source 0 pulse(0 {vdd} 5n 100p 100p 1 2)
+ren en_source en 1k
+
+xcore vdd 0 pdiode_a pdiode_b pcas en tap_a0 tap_a1 tap_a2 tap_a3 tap_a4 tap_b0 tap_b1 tap_b2 tap_b3 tap_b4 ring_core
+
+* front end and tap loads
+.include @ROOT@/benches/core_surround.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set filetype=ascii
+save v(tap_a0) v(tap_a1) v(tap_a2) v(tap_a3) v(tap_a4) v(tap_b0) v(tap_b1) v(tap_b2) v(tap_b3) v(tap_b4)
+foreach level @LEVELS@
+  alterparam vin_level = $level
+  reset
+  tran 100p @STOP@
+  wrdata fit_$level v(tap_a0) v(tap_a1) v(tap_a2) v(tap_a3) v(tap_a4) v(tap_b0) v(tap_b1) v(tap_b2) v(tap_b3) v(tap_b4)
+end
+
+* en is low at the operating point, so each ring sits stopped in one state. only the front end's and the
+* ring sources' generators are summed afterwards, because the stopped stages say nothing of a running ring.
+if @NOISE@ = 1
+  alterparam vin_level = 0.8
+  reset
+  noise v(xcore.ring_a) vvin dec 20 @BAND_LOW@ @BAND@ 1
+  write noise_a.raw all
+  noise v(xcore.ring_b) vvin dec 20 @BAND_LOW@ @BAND@ 1
+  write noise_b.raw all
+  noise v(xcore.ring_a, xcore.ring_b) vvin dec 20 @BAND_LOW@ @BAND@ 1
+  write noise_difference.raw all
+end
+.endc
+.end

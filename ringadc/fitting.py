@@ -1,0 +1,307 @@
+"""Model parameters fitted from transistor runs: ring curves and tap skews from tap edges, noise from .noise."""
+
+import dataclasses
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import counting, model, records
+from .converter import REFERENCE, RINGS, TAPS, tuning_fit
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = tuple(round(0.6 + 0.05 * step, 2) for step in range(9))
+DEGREE = 4
+RING_SOURCE_GATES = ("pdiode_a", "pdiode_b", "pcas")
+FRONT_END = ("xgm", "xbias", "xdivider_in", "xdivider_ref")
+NOISE_OUTPUTS = ("a", "b", "difference")
+
+
+class FitError(RuntimeError):
+    """A record, netlist or noise report that does not hold what the fit needs."""
+
+
+@dataclasses.dataclass
+class RingTiming:
+    """One ring at one input: frequency (Hz), each tap's rising edge as a phase after tap 0's, and each tap's high share."""
+
+    frequency: float
+    rise: list
+    high: list
+
+
+def level_name(level):
+    return f"{level:.2f}"
+
+
+def deck(template, replacements):
+    """The template's text with each @NAME@ replaced; a placeholder left over is an error."""
+    text = Path(template).read_text()
+    for name, value in replacements.items():
+        text = text.replace(f"@{name}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise FitError(f"{template}: no value for {', '.join(sorted(set(left)))}")
+    return text
+
+
+def ring_timing(record, ring, vdd, start, stop, tap="v(tap_{ring}{tap})"):
+    """Frequency and tap skew of one ring from its restored taps' crossings of vdd / 2 inside (start, stop].
+
+    The frequency is the mean of a straight-line fit through each tap's rising and each tap's falling
+    edges. Phases are taken against tap 0's rising edges, so rise[0] is 0.
+    """
+    time = record["time"]
+    rising, falling = [], []
+    for index in range(TAPS):
+        wave = record[tap.format(ring=ring, tap=index)]
+        for direction, store in ((+1, rising), (-1, falling)):
+            edges = counting.crossings(time, wave, vdd / 2, direction)
+            edges = edges[(edges > start) & (edges <= stop)]
+            if edges.size < 3:
+                raise FitError(f"ring {ring} tap {index}: fewer than three edges of one direction in the window")
+            store.append(edges)
+    periods = [np.polyfit(np.arange(edges.size), edges, 1)[0] for edges in rising + falling]
+    period = float(np.mean(periods))
+    if not period > 0:
+        raise FitError(f"ring {ring}: the tap edges give no positive period")
+    reference = rising[0]
+    rise, high = [], []
+    for index in range(TAPS):
+        offsets = [_phase_after(edge, reference, period) for edge in rising[index]]
+        rise.append(_circular_mean(offsets))
+        widths = []
+        for edge in rising[index]:
+            later = falling[index][falling[index] > edge]
+            if later.size:
+                widths.append((later[0] - edge) / period)
+        if not widths:
+            raise FitError(f"ring {ring} tap {index}: no falling edge follows a rising one")
+        high.append(float(np.mean(widths)))
+    rise[0] = 0.0
+    return RingTiming(1 / period, rise, high)
+
+
+def _phase_after(edge, reference, period):
+    earlier = reference[reference <= edge]
+    base = earlier[-1] if earlier.size else reference[0] - period
+    return ((edge - base) / period) % 1.0
+
+
+def _circular_mean(phases):
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(phases))))
+    return float((angle / (2 * np.pi)) % 1.0)
+
+
+def curves(levels, frequencies):
+    """Fitted coefficients of each ring's frequency against x = vin - 0.8 V, and the largest residual (Hz).
+
+    frequencies maps each ring to its frequencies at the given levels.
+    """
+    fitted, worst = {}, 0.0
+    for ring in RINGS:
+        values = np.asarray(frequencies[ring], float)
+        coefficients = tuning_fit(levels, values, REFERENCE, DEGREE)
+        residual = values - np.polynomial.polynomial.polyval(np.asarray(levels) - REFERENCE, coefficients)
+        fitted[ring] = [float(value) for value in coefficients]
+        worst = max(worst, float(np.max(np.abs(residual))))
+    if fitted["a"][1] <= 0 or fitted["b"][1] >= 0:
+        raise FitError("ring A must rise with the input and ring B fall")
+    return fitted, worst
+
+
+def read_noise(path):
+    """Integrated noise of an ascii raw file written after .noise: {name: volts rms}, with inoise_total and onoise_total."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"{path}: noise report missing")
+    text = path.read_text(errors="replace")
+    if "Values:" not in text or "Variables:" not in text:
+        raise FitError(f"{path}: not an ascii raw file")
+    head, body = text.split("Values:", 1)
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+\s*$", head.split("Variables:", 1)[1], re.M)
+    words = body.split()
+    if not names or len(words) != len(names) + 1:
+        raise FitError(f"{path}: {len(names)} variables but {max(len(words) - 1, 0)} values")
+    try:
+        values = [float(word) for word in words[1:]]
+    except ValueError:
+        raise FitError(f"{path}: a value is not a number") from None
+    report = {}
+    for name, value in zip(names, values):
+        name = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        report[name.lower()] = value
+    for name in ("inoise_total", "onoise_total"):
+        if name not in report or not math.isfinite(report[name]) or report[name] <= 0:
+            raise FitError(f"{path}: no finite {name}")
+    return report
+
+
+def device_noise(report, kind):
+    """Each noise generator's total of one kind (inoise or onoise), keyed by its instance path.
+
+    ngspice lists a device's total and each of its mechanisms (a MOS as m.xgm.xm_a.msky130...,
+    its flicker as ...msky130....1overf, a resistor as r.xgm.x0.rbody with ..._thermal), so a name
+    counts as a total when another name extends it by one mechanism. The totals must add up, in
+    power, to the report's own total.
+    """
+    prefix = f"{kind}_total"
+    names = {}
+    for name, value in report.items():
+        if name.startswith(prefix) and len(name) > len(prefix) + 1:
+            names[name[len(prefix) + 1:]] = value
+    stems = set()
+    for name in names:
+        for separator in (".", "_"):
+            stem, _, mechanism = name.rpartition(separator)
+            if stem in names and mechanism and "." not in mechanism:
+                stems.add(stem)
+    totals = {}
+    for stem in stems:
+        path = stem.split(".", 1)[1] if "." in stem else stem
+        totals[path] = totals.get(path, 0.0) + names[stem] ** 2
+    overall = report[prefix] ** 2
+    if not totals or abs(sum(totals.values()) - overall) > 0.01 * overall:
+        raise FitError(f"the {kind} of the generators found does not add up to {prefix}")
+    return totals
+
+
+def ring_source_devices(netlist, cell="ring_core"):
+    """Instance names inside the cell whose gate is a ring source or cascode bias (the ring sources' own noise)."""
+    text = Path(netlist).read_text().lower()
+    match = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.M | re.S)
+    if not match:
+        raise FitError(f"{netlist}: no subcircuit {cell}")
+    kept = set()
+    for line in match.group(0).splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].startswith("x") and words[2] in RING_SOURCE_GATES:
+            kept.add(words[0])
+    if not kept:
+        raise FitError(f"{netlist}: no device of {cell} takes its gate from {', '.join(RING_SOURCE_GATES)}")
+    return kept
+
+
+def front_end_share(totals, sources, core="xcore"):
+    """Sum, in power, of the generators of the front end and of the ring sources; the rings, restorers and tap loads are left out."""
+    kept = 0.0
+    for path, power in totals.items():
+        parts = path.split(".")
+        if parts[0] in FRONT_END or (parts[0] == core and len(parts) > 1 and parts[1] in sources):
+            kept += power
+    if kept <= 0:
+        raise FitError("no front-end generator in the noise report")
+    return kept
+
+
+def noise_terms(reports, sources, slope_a, slope_b, band):
+    """Model noise densities (Hz^2/Hz) from the integrated .noise of the ring nodes over the band.
+
+    reports holds the reports with outputs v(ring_a), v(ring_b) and v(ring_a, ring_b), each with vin as
+    input. The difference is referred to vin by its own gain and turned into f_a - f_b by the slopes'
+    difference. Common mode per generator is (2 a + 2 b - d) / 4 in power, referred to vin by the mean
+    gain to the two nodes, and moves each ring by its own slope. Returns the input-referred difference
+    and common-mode noise in volts rms over the band as well.
+    """
+    difference = front_end_share(device_noise(reports["difference"], "inoise"), sources)
+    output = {name: device_noise(reports[name], "onoise") for name in NOISE_OUTPUTS}
+    common = 0.0
+    for path in output["difference"]:
+        parts = path.split(".")
+        if parts[0] in FRONT_END or (parts[0] == "xcore" and len(parts) > 1 and parts[1] in sources):
+            share = (2 * output["a"].get(path, 0.0) + 2 * output["b"].get(path, 0.0) - output["difference"][path]) / 4
+            common += max(share, 0.0)
+    gain = np.mean([reports[name]["onoise_total"] / reports[name]["inoise_total"] for name in ("a", "b")])
+    common /= gain ** 2
+    mean_slope = (abs(slope_a) + abs(slope_b)) / 2
+    return {
+        "difference_noise": difference / band * (slope_a - slope_b) ** 2,
+        "common_noise": common / band * mean_slope ** 2,
+        "common_scale_a": abs(slope_a) / mean_slope,
+        "common_scale_b": abs(slope_b) / mean_slope,
+        "difference_uv": math.sqrt(difference) * 1e6,
+        "common_uv": math.sqrt(common) * 1e6,
+    }
+
+
+def parameters(fitted, timing, noise=None):
+    """Model parameters from the fitted curves, the mid-input tap timing of each ring and the noise terms."""
+    values = {f"curve_{ring}": fitted[ring] for ring in RINGS}
+    for ring in RINGS:
+        values[f"rise_{ring}"] = timing[ring].rise
+        values[f"high_{ring}"] = timing[ring].high
+    if noise:
+        values.update({name: noise[name] for name in ("difference_noise", "common_noise", "common_scale_a", "common_scale_b")})
+    return model.Parameters(**values)
+
+
+@dataclasses.dataclass
+class Fit:
+    """What one fitting run gives: curves, the mid-input tap timing, the model parameters and their figures."""
+
+    levels: tuple
+    frequencies: dict
+    curves: dict
+    residual: float
+    timing: dict
+    noise: dict
+    parameters: model.Parameters
+
+
+TEMPLATE = ROOT / "benches/adc_fit.sp"
+STOP = 300e-9
+WINDOW_START = 80e-9
+MIDDLE = 0.8
+
+
+def run_fit(folder, header, netlist, vdd, band, band_low, with_noise=True, levels=LEVELS):
+    """Runs the fitting deck once in folder (one ngspice run, so one mismatch draw) and fits the model's parameters."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = deck(TEMPLATE, {
+        "HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "LEVELS": " ".join(level_name(level) for level in levels),
+        "STOP": f"{STOP * 1e9:g}n", "NOISE": int(with_noise), "BAND_LOW": f"{band_low:g}", "BAND": f"{band:g}"})
+    (folder / "adc_fit.sp").write_text(text)
+    simulate(folder, "adc_fit.sp")
+
+    frequencies = {ring: [] for ring in RINGS}
+    timing = {}
+    for level in levels:
+        record = records.read_wrdata(folder / f"fit_{level_name(level)}")
+        for ring in RINGS:
+            ring_at_level = ring_timing(record, ring, vdd, WINDOW_START, STOP)
+            frequencies[ring].append(ring_at_level.frequency)
+            if abs(level - MIDDLE) < 1e-9:
+                timing[ring] = ring_at_level
+    if set(timing) != set(RINGS):
+        raise FitError(f"the levels hold no point at {MIDDLE} V for the tap timing")
+    fitted, residual = curves(levels, frequencies)
+
+    noise = {}
+    if with_noise:
+        reports = {name: read_noise(folder / f"noise_{name}.raw") for name in NOISE_OUTPUTS}
+        noise = noise_terms(reports, ring_source_devices(netlist), fitted["a"][1], fitted["b"][1], band - band_low)
+    return Fit(tuple(levels), frequencies, fitted, residual, timing, noise, parameters(fitted, timing, noise))
+
+
+def simulate(folder, deck_name):
+    """One ngspice run in folder; a non-zero exit or an error line fails it."""
+    log = Path(folder) / f"{Path(deck_name).stem}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if line.strip().lower().startswith("error")]
+    if done.returncode != 0 or errors:
+        raise FitError(f"ngspice failed on {deck_name} (exit {done.returncode}): {(errors or text.splitlines()[-3:])[0][:300]}")
+
+
+def edge_skew(timing):
+    """Largest distance of any tap edge from the ten evenly spaced edges of a period, in cycles."""
+    worst = 0.0
+    for ring in timing.values():
+        for rise, high in zip(ring.rise, ring.high):
+            for edge in (rise, rise + high):
+                worst = max(worst, abs(edge * 10 - round(edge * 10)) / 10)
+    return worst

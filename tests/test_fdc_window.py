@@ -1,0 +1,114 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import fdc_window_post as window
+from ringadc.counting import MeasureError
+from ringadc.records import RecordError
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.8
+PERIOD = 4e-9
+EDGE = 100e-12
+CLOCKS = 30
+FIRST_EDGE = 1.1e-9
+
+
+def ramp(steps, time):
+    """A waveform from (instant, level) steps, each taken in a linear edge centred on its instant."""
+    corners_time, corners_level = [0.0], [steps[0][1]]
+    for instant, level in steps[1:]:
+        corners_time += [instant - EDGE / 2, instant + EDGE / 2]
+        corners_level += [corners_level[-1], level]
+    corners_time.append(time[-1])
+    corners_level.append(corners_level[-1])
+    return np.interp(time, corners_time, corners_level)
+
+
+def clock_edge(index):
+    return FIRST_EDGE + index * PERIOD
+
+
+def record(rise_delay, fall_delay, glitch=None):
+    """Clock and ten outputs, each toggling at every third clock from its own start, rising after
+    rise_delay and falling after fall_delay. glitch = (start, peak, end) lifts fdc_b4 at clock 20."""
+    time = np.arange(0.0, clock_edge(CLOCKS) + 1e-9, 2e-12)
+    clock_steps = [(0.0, 0.0)]
+    for index in range(CLOCKS + 1):
+        clock_steps += [(clock_edge(index), VDD), (clock_edge(index) + PERIOD / 2, 0.0)]
+    columns = {"time": time, "v(clk)": ramp(clock_steps, time)}
+    for number, name in enumerate(window.OUTPUTS):
+        steps, level = [(0.0, 0.0)], 0.0
+        for index in range(3 + number % 3, CLOCKS - 1, 3):
+            level = VDD - level
+            steps.append((clock_edge(index) + (rise_delay if level else fall_delay), level))
+        columns[name] = ramp(steps, time)
+    if glitch is not None:
+        start, peak, end = glitch
+        base = clock_edge(20)
+        output = columns["v(fdc_b4)"]
+        assert output[np.searchsorted(time, base)] == 0.0
+        columns["v(fdc_b4)"] = output + np.interp(time, [base + start, base + peak, base + end], [0.0, 0.6 * VDD, 0.0],
+                                                  left=0.0, right=0.0)
+    return columns
+
+
+def write(columns, path):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, table, header=" ".join(names), comments="", fmt="%.6e")
+    return path
+
+
+def test_window_known_answer(tmp_path):
+    path = write(record(rise_delay=0.40e-9, fall_delay=0.55e-9), tmp_path / "fdc_window")
+    (earliest, latest, transition), count = window.measure(path, VDD)
+    # the 10% departure comes 40 ps ahead of the mid crossing on a 100 ps edge
+    assert earliest == pytest.approx(0.36e-9, abs=3e-12)
+    assert latest == pytest.approx(0.55e-9, abs=3e-12)
+    assert transition == pytest.approx(80e-12, abs=3e-12)
+    assert count > 40
+
+
+def test_glitch_sets_both_ends(tmp_path):
+    path = write(record(0.40e-9, 0.55e-9, glitch=(0.2e-9, 0.7e-9, 1.2e-9)), tmp_path / "fdc_window")
+    (earliest, latest, _), _ = window.measure(path, VDD)
+    # the pulse to 0.6 vdd leaves its level at 0.2 + 0.5 / 6 ns and falls back through vdd / 2 at 0.7 + 0.5 / 6 ns
+    assert earliest == pytest.approx(0.2e-9 + 0.5e-9 / 6, abs=3e-12)
+    assert latest == pytest.approx(0.7e-9 + 0.5e-9 / 6, abs=3e-12)
+
+
+def test_falling_output_edges_count_from_rising_clock(tmp_path):
+    path = write(record(rise_delay=2.3e-9, fall_delay=2.5e-9), tmp_path / "fdc_window")
+    (earliest, latest, _), _ = window.measure(path, VDD)
+    assert earliest == pytest.approx(2.26e-9, abs=3e-12)
+    assert latest == pytest.approx(2.5e-9, abs=3e-12)
+
+
+def test_quiet_outputs_fail(tmp_path):
+    columns = record(0.40e-9, 0.55e-9)
+    for name in window.OUTPUTS:
+        columns[name] = np.zeros_like(columns["time"])
+    with pytest.raises(MeasureError, match="0 rising changes"):
+        window.measure(write(columns, tmp_path / "fdc_window"), VDD)
+
+
+def test_output_between_rails_at_an_edge_fails(tmp_path):
+    columns = record(0.40e-9, 0.55e-9)
+    columns["v(fdc_a2)"] = np.full_like(columns["time"], VDD / 2)
+    with pytest.raises(MeasureError, match="stands at"):
+        window.measure(write(columns, tmp_path / "fdc_window"), VDD)
+
+
+def test_missing_vector_fails(tmp_path):
+    columns = record(0.40e-9, 0.55e-9)
+    del columns["v(fdc_b3)"]
+    with pytest.raises(RecordError, match="no vector"):
+        window.measure(write(columns, tmp_path / "fdc_window"), VDD)
+
+
+@pytest.mark.parametrize("name", ["garbled.data", "empty.data", "missing.data"])
+def test_bad_record_fails(name):
+    with pytest.raises(RecordError):
+        window.measure(CASES / name, VDD)

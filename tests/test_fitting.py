@@ -1,0 +1,144 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ringadc import fitting
+
+CASES = Path(__file__).parent / "cases" / "fitting"
+VDD = 1.8
+
+
+def ring_record(frequency, rise, high, stop=300e-9, step=20e-12, ring="a"):
+    time = np.arange(0, stop, step)
+    phase = time * frequency
+    record = {"time": time}
+    for index in range(5):
+        inside = np.mod(phase - rise[index], 1.0) < high[index]
+        record[f"v(tap_{ring}{index})"] = np.where(inside, VDD, 0.0)
+    return record
+
+
+# ring timing
+
+def test_ring_timing_gives_frequency_and_skew():
+    rise = [0.0, 0.42, 0.8, 0.2, 0.6]
+    high = [0.5, 0.5, 0.45, 0.5, 0.55]
+    timing = fitting.ring_timing(ring_record(47e6, rise, high), "a", VDD, 80e-9, 300e-9)
+    assert timing.frequency == pytest.approx(47e6, rel=2e-4)
+    assert timing.rise == pytest.approx(rise, abs=2e-3)
+    assert timing.high == pytest.approx(high, abs=2e-3)
+
+
+def test_ring_timing_phases_follow_tap_zero():
+    rise = [0.3, 0.7, 0.1, 0.5, 0.9]
+    timing = fitting.ring_timing(ring_record(60e6, rise, [0.5] * 5), "a", VDD, 80e-9, 300e-9)
+    assert timing.rise == pytest.approx([0.0, 0.4, 0.8, 0.2, 0.6], abs=2e-3)
+
+
+def test_ring_timing_needs_edges():
+    with pytest.raises(fitting.FitError):
+        fitting.ring_timing(ring_record(5e6, [0.0, 0.4, 0.8, 0.2, 0.6], [0.5] * 5), "a", VDD, 80e-9, 300e-9)
+
+
+def test_edge_skew():
+    ideal = fitting.RingTiming(50e6, [0.0, 0.4, 0.8, 0.2, 0.6], [0.5] * 5)
+    assert fitting.edge_skew({"a": ideal, "b": ideal}) == pytest.approx(0.0, abs=1e-12)
+    skewed = fitting.RingTiming(50e6, [0.0, 0.4, 0.8, 0.2, 0.6], [0.5, 0.5, 0.47, 0.5, 0.5])
+    assert fitting.edge_skew({"a": ideal, "b": skewed}) == pytest.approx(0.03)
+    assert fitting.edge_skew({"a": skewed, "b": ideal}) == pytest.approx(0.03)
+
+
+# curves
+
+def test_curves_recover_polynomial():
+    levels = fitting.LEVELS
+    x = np.asarray(levels) - 0.8
+    frequencies = {"a": 60e6 + 180e6 * x + 40e6 * x ** 3, "b": 62e6 - 170e6 * x + 30e6 * x ** 2}
+    fitted, residual = fitting.curves(levels, frequencies)
+    assert fitted["a"] == pytest.approx([60e6, 180e6, 0, 40e6, 0], abs=1e3)
+    assert fitted["b"] == pytest.approx([62e6, -170e6, 30e6, 0, 0], abs=1e3)
+    assert residual < 1.0
+
+
+def test_curves_refuse_swapped_rings():
+    levels = fitting.LEVELS
+    x = np.asarray(levels) - 0.8
+    with pytest.raises(fitting.FitError):
+        fitting.curves(levels, {"a": 60e6 - 180e6 * x, "b": 60e6 + 180e6 * x})
+
+
+# noise reports
+
+def test_read_noise_and_device_totals():
+    report = fitting.read_noise(CASES / "noise_small.raw")
+    totals = fitting.device_noise(report, "inoise")
+    assert totals["xgm.xm_a.msky130_fd_pr__pfet_01v8_lvt"] == pytest.approx(9e-12)
+    assert totals["xdivider_in.xr_top.x0.rbody"] == pytest.approx(4e-12)
+    assert totals["xcore.x9.msky130_fd_pr__nfet_01v8"] == pytest.approx(3e-12)
+    outputs = fitting.device_noise(report, "onoise")
+    assert sum(outputs.values()) == pytest.approx(1e-6)
+
+
+def test_front_end_share_leaves_out_ring_stages():
+    totals = fitting.device_noise(fitting.read_noise(CASES / "noise_small.raw"), "inoise")
+    sources = fitting.ring_source_devices(CASES / "ring_core_netlist.spice")
+    assert sources == {"x5", "x7"}
+    assert fitting.front_end_share(totals, sources) == pytest.approx(14e-12)
+
+
+@pytest.mark.parametrize("name", ["noise_short.raw", "noise_garbled.raw", "missing.raw"])
+def test_bad_noise_reports_fail(name):
+    with pytest.raises(fitting.FitError):
+        fitting.read_noise(CASES / name)
+
+
+def test_totals_that_do_not_add_up_fail():
+    report = fitting.read_noise(CASES / "noise_small.raw")
+    report["inoise_total"] *= 2
+    with pytest.raises(fitting.FitError):
+        fitting.device_noise(report, "inoise")
+
+
+def test_netlist_without_ring_core_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt divider in out vss\n.ends\n")
+    with pytest.raises(fitting.FitError):
+        fitting.ring_source_devices(netlist)
+
+
+def report(inoise, onoise):
+    """A report with one front-end generator of the given input- and output-referred totals (V rms)."""
+    return {"inoise_total": inoise, "inoise_total.m.xgm.xm_a.m": inoise, "inoise_total.m.xgm.xm_a.m.id": inoise,
+            "onoise_total": onoise, "onoise_total.m.xgm.xm_a.m": onoise, "onoise_total.m.xgm.xm_a.m.id": onoise}
+
+
+def test_noise_terms_known_answer():
+    # one generator reaching the two nodes in antiphase: 1 mV at each, 2 mV across, 100 uV at vin
+    reports = {"a": report(50e-6, 1e-3), "b": report(50e-6, 1e-3), "difference": report(100e-6, 2e-3)}
+    terms = fitting.noise_terms(reports, {"x5"}, 200e6, -180e6, 2.5e6)
+    assert terms["difference_uv"] == pytest.approx(100.0)
+    assert terms["difference_noise"] == pytest.approx((100e-6) ** 2 / 2.5e6 * (380e6) ** 2)
+    assert terms["common_uv"] == pytest.approx(0.0, abs=1e-9)
+    assert terms["common_scale_a"] == pytest.approx(200 / 190)
+    assert terms["common_scale_b"] == pytest.approx(180 / 190)
+
+
+def test_noise_terms_common_mode():
+    # one generator reaching both nodes in phase: 1 mV at each, nothing across, gain 20 to each node
+    reports = {"a": report(50e-6, 1e-3), "b": report(50e-6, 1e-3), "difference": report(1e-12, 1e-9)}
+    terms = fitting.noise_terms(reports, {"x5"}, 190e6, -190e6, 2.5e6)
+    assert terms["common_uv"] == pytest.approx(50.0, rel=1e-6)
+    assert terms["common_noise"] == pytest.approx((50e-6) ** 2 / 2.5e6 * (190e6) ** 2, rel=1e-6)
+    assert math.isclose(terms["difference_uv"], 1e-6)
+
+
+# deck
+
+def test_deck_refuses_leftover_placeholder(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("title\n.include @HEADER@\n.tran 1n @STOP@\n")
+    assert "header.spice" in fitting.deck(template, {"HEADER": "header.spice", "STOP": "300n"})
+    with pytest.raises(fitting.FitError):
+        fitting.deck(template, {"HEADER": "header.spice"})
