@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in writing it. They worked concrete cases by calculation from the plan's equations, the SKY130 model files and the sky130_fd_sc_hd Liberty tables, and simulated no circuit. The plan carries the fixes below. A second reading of the plan, also without simulation, gave the cases in the second table. The third table holds the findings of the corner runs on the first whole circuit, which were simulated.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in writing it. They worked concrete cases by calculation from the plan's equations, the SKY130 model files and the sky130_fd_sc_hd Liberty tables, and simulated no circuit. The plan carries the fixes below. A second reading of the plan, also without simulation, gave the cases in the second table. The third table holds the findings of the corner runs on the first whole circuit, which were simulated. The last two tables hold the reviews of the gate load and front-end change and of the interface between the FDC slices and the decimator.
 
 First review
 ------------

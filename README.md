@@ -81,7 +81,7 @@ The decimator's self-checking testbench in Icarus, and the kit's stock OpenROAD 
     make decimator-bench
     make flow
 
-The tests, the layout, then the sign-off run of every configuration in signoff/ side by side (this is what CI runs, in about 50 minutes on 8 cores):
+The tests, the layout, then the sign-off run of every configuration in signoff/ side by side (this is what CI runs; a clean clone of the model and decimator commit took 44 minutes wall on 8 cores here, 2632 s, exit 0):
 
     make check
 
