@@ -71,8 +71,61 @@ def test_curves_refuse_swapped_rings():
 
 # noise reports
 
-def test_read_noise_and_device_totals():
-    report = fitting.read_noise(CASES / "noise_small.raw")
+# A hand-made integrated-noise report in ngspice's ASCII raw layout (V rms): each generator's
+# total is the root of the sum of squares of its parts, and each side's total that of its generators.
+NOISE_SMALL = [
+    ("inoise_total", math.sqrt(17e-12)),
+    ("inoise_total.m.xgm.xm_a.msky130_fd_pr__pfet_01v8_lvt", 3e-6),
+    ("inoise_total.m.xgm.xm_a.msky130_fd_pr__pfet_01v8_lvt.1overf", 1e-6),
+    ("inoise_total.m.xgm.xm_a.msky130_fd_pr__pfet_01v8_lvt.id", math.sqrt(8e-12)),
+    ("inoise_total_r.xdivider_in.xr_top.x0.rbody", 2e-6),
+    ("inoise_total_r.xdivider_in.xr_top.x0.rbody_thermal", 2e-6),
+    ("inoise_total.m.xcore.x5.msky130_fd_pr__pfet_01v8", 1e-6),
+    ("inoise_total.m.xcore.x5.msky130_fd_pr__pfet_01v8.id", 1e-6),
+    ("inoise_total.m.xcore.x9.msky130_fd_pr__nfet_01v8", math.sqrt(3e-12)),
+    ("inoise_total.m.xcore.x9.msky130_fd_pr__nfet_01v8.id", math.sqrt(3e-12)),
+    ("onoise_total", 1e-3),
+    ("onoise_total.m.xgm.xm_a.msky130_fd_pr__pfet_01v8_lvt", 6e-4),
+    ("onoise_total.m.xgm.xm_a.msky130_fd_pr__pfet_01v8_lvt.id", 6e-4),
+    ("onoise_total_r.xdivider_in.xr_top.x0.rbody", 8e-4),
+    ("onoise_total_r.xdivider_in.xr_top.x0.rbody_thermal", 8e-4),
+]
+
+
+def noise_raw(folder, values=None, count=None):
+    """Writes NOISE_SMALL as a raw file; values replaces the printed values, count the declared variable count."""
+    names = [name for name, _ in NOISE_SMALL]
+    printed = values if values is not None else [f"{value:.10e}" for _, value in NOISE_SMALL]
+    lines = ["Title: noise case", "Date: none", "Plotname: Integrated Noise", "Flags: real",
+             f"No. Variables: {count or len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\tv({name})\tvoltage" for index, name in enumerate(names)]
+    lines += ["Values:", f" 0\t{printed[0]}"] + [f"\t{value}" for value in printed[1:]]
+    path = folder / "noise.raw"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture
+def noise_small(tmp_path):
+    return noise_raw(tmp_path)
+
+
+def noise_short(folder):
+    return noise_raw(folder, values=["4.1e-6", "3.0e-6"])
+
+
+def noise_garbled(folder):
+    printed = [f"{value:.10e}" for _, value in NOISE_SMALL]
+    printed[4] = "not-a-number"
+    return noise_raw(folder, values=printed)
+
+
+def noise_missing(folder):
+    return folder / "missing.raw"
+
+
+def test_read_noise_and_device_totals(noise_small):
+    report = fitting.read_noise(noise_small)
     totals = fitting.device_noise(report, "inoise")
     assert totals["xgm.xm_a.msky130_fd_pr__pfet_01v8_lvt"] == pytest.approx(9e-12)
     assert totals["xdivider_in.xr_top.x0.rbody"] == pytest.approx(4e-12)
@@ -81,21 +134,21 @@ def test_read_noise_and_device_totals():
     assert sum(outputs.values()) == pytest.approx(1e-6)
 
 
-def test_front_end_share_leaves_out_ring_stages():
-    totals = fitting.device_noise(fitting.read_noise(CASES / "noise_small.raw"), "inoise")
+def test_front_end_share_leaves_out_ring_stages(noise_small):
+    totals = fitting.device_noise(fitting.read_noise(noise_small), "inoise")
     sources = fitting.ring_source_devices(CASES / "ring_core_netlist.spice")
     assert sources == {"x5", "x7"}
     assert fitting.front_end_share(totals, sources) == pytest.approx(14e-12)
 
 
-@pytest.mark.parametrize("name", ["noise_short.raw", "noise_garbled.raw", "missing.raw"])
-def test_bad_noise_reports_fail(name):
+@pytest.mark.parametrize("case", [noise_short, noise_garbled, noise_missing])
+def test_bad_noise_reports_fail(case, tmp_path):
     with pytest.raises(fitting.FitError):
-        fitting.read_noise(CASES / name)
+        fitting.read_noise(case(tmp_path))
 
 
-def test_totals_that_do_not_add_up_fail():
-    report = fitting.read_noise(CASES / "noise_small.raw")
+def test_totals_that_do_not_add_up_fail(noise_small):
+    report = fitting.read_noise(noise_small)
     report["inoise_total"] *= 2
     with pytest.raises(fitting.FitError):
         fitting.device_noise(report, "inoise")
