@@ -20,7 +20,7 @@ class BenchError(RuntimeError):
 
 def call(command, folder):
     try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise BenchError(f"{command[0]} is not installed") from None
     if done.returncode != 0:

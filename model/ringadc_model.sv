@@ -4,6 +4,7 @@ module ringadc_model;
   localparam int A = 0;
   localparam int B = 1;
   localparam int TAPS = 5;
+  localparam int COEFFICIENTS = 5;
   localparam real REFERENCE = 0.8;
   localparam real PI = 3.14159265358979323846;
   // the FDC outputs move one TSPC clock-to-q after the rising edge, clear of either capture edge
@@ -22,7 +23,7 @@ module ringadc_model;
   string counts_file = "";
 
   // rings: tuning curve in x = vin - 0.8 V (Hz, Hz/V, ...), taps and phase in cycles
-  real curve[2][5];
+  real curve[2][COEFFICIENTS];
   real rise[2][TAPS];
   real high[2][TAPS];
   real phase[2];
@@ -53,7 +54,7 @@ module ringadc_model;
 
   function automatic real frequency(int ring, real x);
     frequency = 0.0;
-    for (int k = 4; k >= 0; k--) frequency = frequency * x + curve[ring][k];
+    for (int k = COEFFICIENTS - 1; k >= 0; k--) frequency = frequency * x + curve[ring][k];
   endfunction
 
   function automatic real wrap(real cycles);
@@ -144,7 +145,7 @@ module ringadc_model;
       name = ring == A ? "a" : "b";
       phase[ring] = wrap(setting({"phase_", name}, phase[ring]));
       common_scale[ring] = setting({"common_scale_", name}, common_scale[ring]);
-      for (int k = 0; k < 5; k++) curve[ring][k] = setting($sformatf("curve_%s%0d", name, k), curve[ring][k]);
+      for (int k = 0; k < COEFFICIENTS; k++) curve[ring][k] = setting($sformatf("curve_%s%0d", name, k), curve[ring][k]);
       for (int k = 0; k < TAPS; k++) begin
         rise[ring][k] = wrap(setting($sformatf("rise_%s%0d", name, k), rise[ring][k]));
         high[ring][k] = setting($sformatf("high_%s%0d", name, k), high[ring][k]);

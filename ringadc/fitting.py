@@ -184,13 +184,15 @@ def ring_source_devices(netlist, cell="ring_core"):
     return kept
 
 
-def front_end_share(totals, sources, core="xcore"):
+def counted(path, sources, core="xcore"):
+    """Whether a generator belongs to the front end or to a ring source inside the core."""
+    parts = path.split(".")
+    return parts[0] in FRONT_END or (parts[0] == core and len(parts) > 1 and parts[1] in sources)
+
+
+def front_end_share(totals, sources):
     """Sum, in power, of the generators of the front end and of the ring sources; the rings, restorers and tap loads are left out."""
-    kept = 0.0
-    for path, power in totals.items():
-        parts = path.split(".")
-        if parts[0] in FRONT_END or (parts[0] == core and len(parts) > 1 and parts[1] in sources):
-            kept += power
+    kept = sum(power for path, power in totals.items() if counted(path, sources))
     if kept <= 0:
         raise FitError("no front-end generator in the noise report")
     return kept
@@ -209,8 +211,7 @@ def noise_terms(reports, sources, slope_a, slope_b, band):
     output = {name: device_noise(reports[name], "onoise") for name in NOISE_OUTPUTS}
     common = 0.0
     for path in output["difference"]:
-        parts = path.split(".")
-        if parts[0] in FRONT_END or (parts[0] == "xcore" and len(parts) > 1 and parts[1] in sources):
+        if counted(path, sources):
             share = (2 * output["a"].get(path, 0.0) + 2 * output["b"].get(path, 0.0) - output["difference"][path]) / 4
             common += max(share, 0.0)
     gain = np.mean([reports[name]["onoise_total"] / reports[name]["inoise_total"] for name in ("a", "b")])

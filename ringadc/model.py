@@ -305,7 +305,7 @@ def main(arguments=None):
     for field in dataclasses.fields(Parameters):
         given = getattr(options, field.name)
         if given is not None:
-            value = [item for item in given.split(",")] if isinstance(getattr(parameters, field.name), list) else given
+            value = given.split(",") if isinstance(getattr(parameters, field.name), list) else given
             parameters = dataclasses.replace(parameters, **{field.name: value})
 
     folder = Path(options.out)
