@@ -21,6 +21,7 @@ xdut vdd 0 vin vref ibias clk en fdc_a0 fdc_a1 fdc_a2 fdc_a3 fdc_a4 fdc_b0 fdc_b
 .include fdc_loads.spice
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vin_source) v(vref_source) i(vvdd) i(vvin) i(vvref) v(xdut.clk_int)

@@ -11,6 +11,32 @@ FIRST_CLOCK = 12
 CLOCKS = 100
 
 
+def suffix(level):
+    return level.replace(".", "p")
+
+
+def frequencies(record, vdd, span, level):
+    point = {}
+    for ring in converter.RINGS:
+        point[f"f_{ring}"] = converter.ring_frequency(record, ring, vdd, span)
+        print(f"f_{ring}_{suffix(level)}_mhz = {point[f'f_{ring}'] / 1e6:.3f}")
+    return point
+
+
+def ring_nodes(record, span, level):
+    inside = (record["time"] > span.start) & (record["time"] <= span.stop)
+    for ring in converter.RINGS:
+        print(f"vring_{ring}_{suffix(level)} = {record[f'v(xdut.xcore.ring_{ring})'][inside].mean():.4f}")
+
+
+def counts(record, vdd, span):
+    point = {}
+    for ring in converter.RINGS:
+        point[f"count_{ring}"], point[f"edges_{ring}"] = converter.ring_counts(record, ring, vdd, span)
+    point["phase"] = min(converter.ring_shortest_phase(record, ring, vdd, span) for ring in converter.RINGS)
+    return point
+
+
 def main():
     folder = Path(setting("SIGNOFF_DIR"))
     vdd = float(setting("SIGNOFF_VDD"))
@@ -18,15 +44,8 @@ def main():
     for level in LEVELS:
         record = read_wrdata(folder / f"adc_dc_{level}")
         span = converter.window(record, "v(xdut.clk_int)", vdd, FIRST_CLOCK, CLOCKS)
-        point = {}
-        for ring in converter.RINGS:
-            point[f"f_{ring}"] = converter.ring_frequency(record, ring, vdd, span)
-            point[f"count_{ring}"], point[f"edges_{ring}"] = converter.ring_counts(record, ring, vdd, span)
-            inside = (record["time"] > span.start) & (record["time"] <= span.stop)
-            node = record[f"v(xdut.xcore.ring_{ring})"][inside]
-            print(f"vring_{ring}_{level.replace('.', 'p')} = {node.mean():.4f}")
-            print(f"f_{ring}_{level.replace('.', 'p')}_mhz = {point[f'f_{ring}'] / 1e6:.3f}")
-        point["phase"] = min(converter.ring_shortest_phase(record, ring, vdd, span) for ring in converter.RINGS)
+        ring_nodes(record, span, level)
+        point = frequencies(record, vdd, span, level) | counts(record, vdd, span)
         # vin and vref deliver power at their sources, ahead of their series resistors
         supplies = {"i(vvdd)": vdd, "i(vvin)": "v(vin_source)", "i(vvref)": "v(vref_source)"}
         point["power"] = converter.mean_power(record, supplies, span.start, span.stop)

@@ -1,4 +1,4 @@
-adc_fit: front end and ring_core at nine DC inputs, tap edges and .noise of the ring nodes
+adc_fit: front end and ring_core at seven DC inputs, tap edges and .noise of the ring nodes
 .include @HEADER@
 .include @NETLIST@
 
@@ -28,23 +28,24 @@ set wr_singlescale
 set wr_vecnames
 set filetype=ascii
 save v(tap_a0) v(tap_a1) v(tap_a2) v(tap_a3) v(tap_a4) v(tap_b0) v(tap_b1) v(tap_b2) v(tap_b3) v(tap_b4)
+* the input is altered in place, because a reset reloads the models and redoes gmin stepping at every input
 foreach level @LEVELS@
-  alterparam vin_level = $level
-  reset
-  tran 100p @STOP@
+  alter vvin dc = $level
+  tran @STEP@ @STOP@
   wrdata fit_$level v(tap_a0) v(tap_a1) v(tap_a2) v(tap_a3) v(tap_a4) v(tap_b0) v(tap_b1) v(tap_b2) v(tap_b3) v(tap_b4)
 end
 
 * en is low at the operating point, so each ring sits stopped in one state. only the front end's and the
 * ring sources' generators are summed afterwards, because the stopped stages say nothing of a running ring.
+* the tap saves are dropped first, because without a reset they leave .noise nothing to write
 if @NOISE@ = 1
-  alterparam vin_level = 0.8
-  reset
-  noise v(xcore.ring_a) vvin dec 20 @BAND_LOW@ @BAND@ 1
+  delete all
+  alter vvin dc = 0.8
+  noise v(xcore.ring_a) vvin dec 10 @BAND_LOW@ @BAND@ 1
   write noise_a.raw all
-  noise v(xcore.ring_b) vvin dec 20 @BAND_LOW@ @BAND@ 1
+  noise v(xcore.ring_b) vvin dec 10 @BAND_LOW@ @BAND@ 1
   write noise_b.raw all
-  noise v(xcore.ring_a, xcore.ring_b) vvin dec 20 @BAND_LOW@ @BAND@ 1
+  noise v(xcore.ring_a, xcore.ring_b) vvin dec 10 @BAND_LOW@ @BAND@ 1
   write noise_difference.raw all
 end
 .endc

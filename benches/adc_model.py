@@ -16,10 +16,19 @@ OUTPUT_RATE = model.CLOCK / model.RATIO
 TONE = 200e3
 DBFS = -1.0
 
-# word per volt: the sinc-squared gain of 625 times ten FDC edges a ring period, per clock of 4 ns
+# word per hertz of fa - fb: the sinc-squared gain of 625 times ten FDC edges a ring period, per clock of 4 ns
 WORD_PER_HZ = model.RATIO ** 2 * 2 * model.TAPS / model.CLOCK
-# untrimmed gain of the datasheet, tt without mismatch
-NOMINAL_GAIN = 9815.0
+# the architecture's planned Kv of each ring at tt, which makes the nominal gain 9250 word/V. gain_error_pct
+# is the untrimmed gain against that design value, never against an earlier run.
+DESIGN_KV = 185e6
+NOMINAL_GAIN = 2 * DESIGN_KV * WORD_PER_HZ
+
+
+def gain_offset(curve_a, curve_b):
+    """Word gain (word/V) of the end-point chord of fa - fb over the span, and the input (V) where fa = fb."""
+    difference = np.subtract(curve_a, curve_b)
+    ends = np.polynomial.polynomial.polyval([-FULL_SCALE, FULL_SCALE], difference)
+    return (ends[1] - ends[0]) / (2 * FULL_SCALE) * WORD_PER_HZ, fit_zero(difference, -FULL_SCALE, FULL_SCALE)
 
 
 def main():
@@ -34,10 +43,7 @@ def main():
 
     result, _ = model.tone_sndr(fit.parameters, folder / "model", words=WORDS, band=BAND, dbfs=DBFS, tone_hz=TONE, seed=seed)
 
-    difference = np.subtract(fit.curves["a"], fit.curves["b"])
-    offset = fit_zero(difference, -FULL_SCALE, FULL_SCALE)
-    ends = np.polynomial.polynomial.polyval([-FULL_SCALE, FULL_SCALE], difference)
-    gain = (ends[1] - ends[0]) / (2 * FULL_SCALE) * WORD_PER_HZ
+    gain, offset = gain_offset(fit.curves["a"], fit.curves["b"])
 
     for ring in ("a", "b"):
         print(f"fit_f_{ring}_mhz = {fit.curves[ring][0] / 1e6:.4f}")

@@ -22,6 +22,7 @@ xdut vdd 0 vin vref ibias clk en fdc_a0 fdc_a1 fdc_a2 fdc_a3 fdc_a4 fdc_b0 fdc_b
 .include fdc_loads.spice
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.clk_int) v(fdc_a0) v(fdc_a1) v(fdc_a2) v(fdc_a3) v(fdc_a4) v(fdc_b0) v(fdc_b1) v(fdc_b2) v(fdc_b3) v(fdc_b4)

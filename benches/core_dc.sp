@@ -27,14 +27,23 @@ xcore vdd 0 pdiode_a pdiode_b pcas en tap_a0 tap_a1 tap_a2 tap_a3 tap_a4 tap_b0 
 .include core_surround.spice
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(tap_a0) v(tap_a1) v(tap_a2) v(tap_a3) v(tap_a4) v(tap_b0) v(tap_b1) v(tap_b2) v(tap_b3) v(tap_b4)
+
+* run length per input, the same as the post's STOPS
+* the window opens at 50 ns. the ring near 19 MHz at 0.6 and 1.0 V (ss_cold) needs 170 ns of it for three
+* rising edges at any phase, and the fast ring's count scatter sets the 110 and 130 ns at the inner inputs.
+let pass = 0
+compose stops values 220e-9 180e-9 160e-9 180e-9 220e-9
 foreach level 0.6 0.7 0.8 0.9 1.0
+  let stop = const.stops[const.pass]
   alterparam vin_level = $level
   reset
-  tran 200p 300n
+  tran 200p $&stop
   wrdata core_dc_$level v(tap_a0) v(tap_a1) v(tap_a2) v(tap_a3) v(tap_a4) v(tap_b0) v(tap_b1) v(tap_b2) v(tap_b3) v(tap_b4)
+  let const.pass = const.pass + 1
 end
 .endc
 .end

@@ -48,6 +48,7 @@ cw_pdiode_b pdiode_b 0 10f
 cw_pcas pcas 0 10f
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vring_a) i(vring_b)

@@ -37,14 +37,14 @@ let difference = vector(2)
 let pass = 0
 let x0 = 0
 * compose reads a minus sign after a value as a subtraction, so the negative offsets stand in parentheses
-compose offsets values (-5e-3) (-2e-3) (-1e-3) 0 1e-3 2e-3 5e-3
+compose offsets values (-5e-3) (-2e-3) (-1e-3) 1e-3 2e-3 5e-3
 
 * equal-frequency input
 * tap 0 of each ring from 50 ns to the end of the run, the period count rounded from the first period
 foreach level 0.79 0.81
   alterparam vin_level = $level
   reset
-  tran 200p 150n
+  tran 200p 130n
   let half = v(vdd)[0] / 2
   meas tran first_a when v(tap_a0)=$&half rise=1 td=50n
   meas tran second_a when v(tap_a0)=$&half rise=2 td=50n
@@ -55,7 +55,7 @@ foreach level 0.79 0.81
   let periods_a = floor((last_a - first_a) / (second_a - first_a) + 0.5)
   let periods_b = floor((last_b - first_b) / (second_b - first_b) + 0.5)
   if (periods_a lt 3) + (periods_b lt 3) > 0
-    echo Error: ring_lock_zone saw fewer than three periods of a ring between 50 and 150 ns at $level V
+    echo Error: ring_lock_zone saw fewer than three periods of a ring between 50 and 130 ns at $level V
     quit
   end
   let const.difference[const.pass] = periods_a / (last_a - first_a) - periods_b / (last_b - first_b)
@@ -70,13 +70,13 @@ end
 let const.x0 = 0.79 + 0.02 * const.difference[0] / (const.difference[0] - const.difference[1])
 echo ring_lock_zone: equal-frequency input $&const.x0 V
 
-* x0 and 1, 2 and 5 mV either side
+* 1, 2 and 5 mV either side of x0
 * each record holds v(vin_source), so the post reads every level from its own record.
 * the rings leave the stop state in phase, and 400 ns is shorter than the lock time of a zone under
 * about 2 mV. pulling then flattens the inner slopes by an amount that depends on the phase at which the
 * coupling holds the rings, and steepens them when that phase is near anti-phase.
 let const.pass = 0
-foreach label m5 m2 m1 0 p1 p2 p5
+foreach label m5 m2 m1 p1 p2 p5
   let level = const.x0 + const.offsets[const.pass]
   alterparam vin_level = $&level
   reset

@@ -20,14 +20,14 @@ def main():
     vdd = float(setting("SIGNOFF_VDD"))
     taps = [TAP.format(ring=ring, tap=tap) for ring in converter.RINGS for tap in range(converter.TAPS)]
 
-    levels, differences = {}, {}
+    levels, differences, nearest = {}, {}, []
     for label in lock_zone.OFFSETS:
         record = read_wrdata(folder / f"ring_lock_zone_{label}", [INPUT, *taps])
         levels[label] = lock_zone.input_level(record, INPUT)
         pair = lock_zone.ring_pair(record, vdd, WINDOW, tap=TAP)
         differences[label] = pair["f_a"] - pair["f_b"]
-        if label == "0":
-            centre = pair
+        if label in lock_zone.NEAREST:
+            nearest.append(pair)
     x0, offsets = lock_zone.offsets(levels)
     figures = lock_zone.pulling_figures({offsets[label]: differences[label] for label in offsets})
 
@@ -38,10 +38,11 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
 
-    # resolution at x0
-    print(f"f_x0_mhz = {(centre['f_a'] + centre['f_b']) / 2e6:.4f}")
-    print(f"df_resolution_khz = {np.hypot(centre['error_a'], centre['error_b']) / 1e3:.4g}")
-    print(f"jitter_ps = {max(centre['jitter_a'], centre['jitter_b']) * 1e12:.4g}")
+    # resolution near x0, from the records 1 mV either side, where f_a + f_b is that of x0 to first order
+    print(f"f_x0_mhz = {np.mean([pair['f_a'] + pair['f_b'] for pair in nearest]) / 2e6:.4f}")
+    errors = [np.hypot(pair["error_a"], pair["error_b"]) for pair in nearest]
+    print(f"df_resolution_khz = {np.sqrt(np.mean(np.square(errors))) / 1e3:.4g}")
+    print(f"jitter_ps = {max(max(pair['jitter_a'], pair['jitter_b']) for pair in nearest) * 1e12:.4g}")
 
 
 if __name__ == "__main__":

@@ -21,6 +21,7 @@ xdut vdd 0 vin vref ibias clk en fdc_a0 fdc_a1 fdc_a2 fdc_a3 fdc_a4 fdc_b0 fdc_b
 .include fdc_loads.spice
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(en) v(xdut.tap_a0) v(xdut.tap_a1) v(xdut.tap_a2) v(xdut.tap_a3) v(xdut.tap_a4)
@@ -28,7 +29,8 @@ save v(en) v(xdut.tap_a0) v(xdut.tap_a1) v(xdut.tap_a2) v(xdut.tap_a3) v(xdut.ta
 foreach level 0.6 1.0
   alterparam vin_level = $level
   reset
-  tran 200p 540n
+  * 300 ns after enable holds six periods of the slowest ring, enough to judge its settling
+  tran 200p 340n
   wrdata ring_startup_$level v(en) v(xdut.tap_a0) v(xdut.tap_a1) v(xdut.tap_a2) v(xdut.tap_a3) v(xdut.tap_a4)
   + v(xdut.tap_b0) v(xdut.tap_b1) v(xdut.tap_b2) v(xdut.tap_b3) v(xdut.tap_b4)
 end

@@ -22,6 +22,7 @@ xdut vdd 0 vin vref ibias clk en fdc_a0 fdc_a1 fdc_a2 fdc_a3 fdc_a4 fdc_b0 fdc_b
 .include fdc_loads.spice
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.tap_a0) v(xdut.tap_a1) v(xdut.tap_a2) v(xdut.tap_a3) v(xdut.tap_a4)
@@ -29,7 +30,7 @@ save v(xdut.tap_a0) v(xdut.tap_a1) v(xdut.tap_a2) v(xdut.tap_a3) v(xdut.tap_a4)
 foreach end 0 1
   alterparam use_high = $end
   reset
-  tran 200p 300n
+  tran 200p 160n
   wrdata ring_supply_$end v(xdut.tap_a0) v(xdut.tap_a1) v(xdut.tap_a2) v(xdut.tap_a3) v(xdut.tap_a4)
   + v(xdut.tap_b0) v(xdut.tap_b1) v(xdut.tap_b2) v(xdut.tap_b3) v(xdut.tap_b4)
 end

@@ -6,8 +6,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ringadc import converter
 from ringadc.records import read_wrdata, setting
 
-# both runs start from their own operating point; the first 100 ns are left to settle
-WINDOW = converter.Window(100e-9, 300e-9, None)
+# both runs start from their own operating point, and the rings are up and settled 60 ns after it
+WINDOW = converter.Window(60e-9, 160e-9, None)
 
 
 def main():

@@ -142,11 +142,10 @@ def fit_zero(coefficients, low, high):
     return float(inside[np.argmin(np.abs(inside))])
 
 
-def dc_figures(points):
-    """Figures of the DC bench from per-input results.
+def curve_figures(points):
+    """Tuning and fit figures from f_a and f_b (Hz) at five or more inputs.
 
-    points maps each input voltage to a dict with f_a, f_b (Hz), count_a, count_b, edges_a, edges_b,
-    phase (s) and power (W). Ring A must rise with the input and ring B fall.
+    Ring A must rise with the input and ring B fall.
     """
     figures = tuning_figures(points)
     inputs = sorted(points)
@@ -154,16 +153,35 @@ def dc_figures(points):
     coefficients = tuning_fit(inputs, difference)
     hd2, hd3 = fit_harmonics(coefficients, TONE_AMPLITUDE)
     offset = fit_zero(coefficients, inputs[0] - REFERENCE, inputs[-1] - REFERENCE)
-    counts = {name: series(points, name) for name in ("count_a", "count_b", "edges_a", "edges_b")}
-    errors = [abs(count - edges) for ring in RINGS for count, edges in zip(counts[f"count_{ring}"], counts[f"edges_{ring}"])]
-    span = np.subtract(counts["count_a"], counts["count_b"])
     return figures | {
         "gain_mhz_per_v": coefficients[1] / 1e6,
         "offset_mv": offset * 1e3,
         "hd2_fit_dbc": hd2,
         "hd3_fit_dbc": hd3,
+    }
+
+
+def count_figures(points):
+    """Counting figures from count_a, count_b, edges_a, edges_b and phase (s) at two or more inputs.
+
+    The span runs from the lowest input to the highest.
+    """
+    if len(points) < 2:
+        raise counting.MeasureError("the counting figures need two or more inputs")
+    counts = {name: series(points, name) for name in ("count_a", "count_b", "edges_a", "edges_b")}
+    errors = [abs(count - edges) for ring in RINGS for count, edges in zip(counts[f"count_{ring}"], counts[f"edges_{ring}"])]
+    span = np.subtract(counts["count_a"], counts["count_b"])
+    return {
         "count_error": max(errors),
         "span_counts": span[-1] - span[0],
         "shortest_phase_ns": min(series(points, "phase")) * 1e9,
-        "power_mw": max(series(points, "power")) * 1e3,
     }
+
+
+def dc_figures(points):
+    """Figures of the DC bench from per-input results.
+
+    points maps each input voltage to a dict with f_a, f_b (Hz), count_a, count_b, edges_a, edges_b,
+    phase (s) and power (W). Ring A must rise with the input and ring B fall.
+    """
+    return curve_figures(points) | count_figures(points) | {"power_mw": max(series(points, "power")) * 1e3}

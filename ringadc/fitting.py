@@ -12,7 +12,8 @@ from . import counting, model, records
 from .converter import REFERENCE, RINGS, TAPS, tuning_fit
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = tuple(round(0.6 + 0.05 * step, 2) for step in range(9))
+# seven inputs, so a degree-4 fit keeps a residual and 0.7 and 0.9 V fall between them
+LEVELS = tuple(round(0.6 + 0.4 * step / 6, 4) for step in range(7))
 DEGREE = 4
 RING_SOURCE_GATES = ("pdiode_a", "pdiode_b", "pcas")
 FRONT_END = ("xgm", "xbias", "xdivider_in", "xdivider_ref")
@@ -33,7 +34,7 @@ class RingTiming:
 
 
 def level_name(level):
-    return f"{level:.2f}"
+    return f"{level:.4f}"
 
 
 def deck(template, replacements):
@@ -54,6 +55,8 @@ def ring_timing(record, ring, vdd, start, stop, tap="v(tap_{ring}{tap})"):
     edges. Phases are taken against tap 0's rising edges, so rise[0] is 0.
     """
     time = record["time"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise FitError(f"ring {ring}: the record ends at {time[-1] * 1e9:.3f} ns, before the window's end at {stop * 1e9:.3f} ns")
     rising, falling = [], []
     for index in range(TAPS):
         wave = record[tap.format(ring=ring, tap=index)]
@@ -252,8 +255,10 @@ class Fit:
 
 
 TEMPLATE = ROOT / "benches/adc_fit.sp"
-STOP = 300e-9
-WINDOW_START = 80e-9
+# the slowest ring (about 19 MHz) keeps over three periods in the window, which starts after start-up
+STEP = 200e-12
+STOP = 250e-9
+WINDOW_START = 60e-9
 MIDDLE = 0.8
 
 
@@ -263,7 +268,7 @@ def run_fit(folder, header, netlist, vdd, band, band_low, with_noise=True, level
     folder.mkdir(parents=True, exist_ok=True)
     text = deck(TEMPLATE, {
         "HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "LEVELS": " ".join(level_name(level) for level in levels),
-        "STOP": f"{STOP * 1e9:g}n", "NOISE": int(with_noise), "BAND_LOW": f"{band_low:g}", "BAND": f"{band:g}"})
+        "STEP": f"{STEP * 1e12:g}p", "STOP": f"{STOP * 1e9:g}n", "NOISE": int(with_noise), "BAND_LOW": f"{band_low:g}", "BAND": f"{band:g}"})
     (folder / "adc_fit.sp").write_text(text)
     simulate(folder, "adc_fit.sp")
 
@@ -287,15 +292,29 @@ def run_fit(folder, header, netlist, vdd, band, band_low, with_noise=True, level
     return Fit(tuple(levels), frequencies, fitted, residual, timing, noise, parameters(fitted, timing, noise))
 
 
+# ngspice stops a transient on these and still runs the rest of the control block, wrdata included
+STOPPED = ("timestep too small", "simulation(s) aborted", "doanalyses")
+
+
+def log_failures(text):
+    """Lines of an ngspice log that begin with "error" or tell of an analysis that stopped."""
+    failures = []
+    for line in text.splitlines():
+        lowered = line.strip().lower()
+        if lowered.startswith("error") or any(message in lowered for message in STOPPED):
+            failures.append(line.strip())
+    return failures
+
+
 def simulate(folder, deck_name):
-    """One ngspice run in folder; a non-zero exit or an error line fails it."""
+    """One ngspice run in folder; a non-zero exit, an error line or a stopped analysis fails it."""
     log = Path(folder) / f"{Path(deck_name).stem}.log"
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if line.strip().lower().startswith("error")]
-    if done.returncode != 0 or errors:
-        raise FitError(f"ngspice failed on {deck_name} (exit {done.returncode}): {(errors or text.splitlines()[-3:])[0][:300]}")
+    failures = log_failures(text)
+    if done.returncode != 0 or failures:
+        raise FitError(f"ngspice failed on {deck_name} (exit {done.returncode}): {(failures or text.splitlines()[-3:] or [''])[0][:300]}")
 
 
 def edge_skew(timing):

@@ -5,9 +5,10 @@ import numpy as np
 from . import converter, counting
 
 # record label and offset from x0 in volts
-OFFSETS = {"m5": -5e-3, "m2": -2e-3, "m1": -1e-3, "0": 0.0, "p1": 1e-3, "p2": 2e-3, "p5": 5e-3}
+OFFSETS = {"m5": -5e-3, "m2": -2e-3, "m1": -1e-3, "p1": 1e-3, "p2": 2e-3, "p5": 5e-3}
 OUTER = 5e-3
 INNER = (1e-3, 2e-3)
+NEAREST = ("m1", "p1")
 
 # the deck hands each level to alterparam with six significant digits, about 1 uV near 0.8 V
 LEVEL_TOLERANCE = 5e-6
@@ -51,15 +52,16 @@ def period_jitter(time, value, level, start, stop):
 def offsets(levels):
     """x0 and each label's offset from it, from the level of every record.
 
-    levels maps every label of OFFSETS to the input of its record. x0 is the level of label 0, and each
-    other record must lie at its label's offset from it, so that a record written at the wrong input fails.
+    levels maps every label of OFFSETS to the input of its record. x0 is the median of the levels less their
+    offsets, and each record must lie at its label's offset from it, so that a record written at the wrong
+    input fails under its own label.
     """
     missing = [label for label in OFFSETS if label not in levels]
     if missing:
         raise counting.MeasureError(f"no record for {', '.join(missing)}")
     if not all(np.isfinite(levels[label]) for label in OFFSETS):
         raise counting.MeasureError("a record's input is not finite")
-    x0 = float(levels["0"])
+    x0 = float(np.median([levels[label] - offset for label, offset in OFFSETS.items()]))
     found = {}
     for label, offset in OFFSETS.items():
         measured = float(levels[label]) - x0

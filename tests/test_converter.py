@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from ringadc import converter
-from ringadc.converter import dc_figures, fit_harmonics, fit_zero, tuning_figures, tuning_fit
+from ringadc.converter import count_figures, curve_figures, dc_figures, fit_harmonics, fit_zero, tuning_figures, tuning_fit
 from ringadc.counting import MeasureError
 
 INPUTS = (0.6, 0.7, 0.8, 0.9, 1.0)
@@ -145,6 +145,30 @@ def test_garbled_point_fails(name):
     del points[0.9][name]
     with pytest.raises(MeasureError, match=name):
         dc_figures(points)
+
+
+def test_counts_at_three_inputs_known_answer():
+    points = {0.6: dc_point(20e6, 90e6, count_a=80, count_b=360, phase=4.5e-9),
+              0.8: dc_point(55e6, 55e6, count_a=220, count_b=221, edges_b=219, phase=6e-9),
+              1.0: dc_point(90e6, 20e6, count_a=360, count_b=81, phase=4.2e-9)}
+    figures = count_figures(points)
+    assert figures == {"count_error": 2, "span_counts": (360 - 81) - (80 - 360), "shortest_phase_ns": pytest.approx(4.2)}
+
+
+def test_counts_need_two_inputs():
+    with pytest.raises(MeasureError, match="two or more inputs"):
+        count_figures({0.8: dc_point(55e6, 55e6)})
+
+
+def test_curve_figures_are_those_of_the_dc_bench():
+    points = rings_from_difference(BENT)
+    curve = curve_figures(points)
+    assert set(curve) == {"kv_mhz_per_v", "kv_a_mhz_per_v", "kv_b_mhz_per_v", "fmax_mhz", "fmin_mhz",
+                          "gain_mhz_per_v", "offset_mv", "hd2_fit_dbc", "hd3_fit_dbc"}
+    assert curve == {name: dc_figures(points)[name] for name in curve}
+    del points[0.9]
+    with pytest.raises(MeasureError, match="degree 4"):
+        curve_figures(points)
 
 
 def test_fit_refuses_garbled_inputs():

@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +12,7 @@ VDD = 1.8
 
 
 def ring_record(frequency, rise, high, stop=300e-9, step=20e-12, ring="a"):
-    time = np.arange(0, stop, step)
+    time = np.arange(0, stop + step / 2, step)
     phase = time * frequency
     record = {"time": time}
     for index in range(5):
@@ -40,6 +41,13 @@ def test_ring_timing_phases_follow_tap_zero():
 def test_ring_timing_needs_edges():
     with pytest.raises(fitting.FitError):
         fitting.ring_timing(ring_record(5e6, [0.0, 0.4, 0.8, 0.2, 0.6], [0.5] * 5), "a", VDD, 80e-9, 300e-9)
+
+
+def test_ring_timing_refuses_record_short_of_its_stop():
+    record = ring_record(47e6, [0.0, 0.4, 0.8, 0.2, 0.6], [0.5] * 5, stop=200e-9)
+    assert fitting.ring_timing(record, "a", VDD, 80e-9, 199e-9).frequency == pytest.approx(47e6, rel=5e-4)
+    with pytest.raises(fitting.FitError, match="ends at"):
+        fitting.ring_timing(record, "a", VDD, 80e-9, 300e-9)
 
 
 def test_edge_skew():
@@ -195,3 +203,37 @@ def test_deck_refuses_leftover_placeholder(tmp_path):
     assert "header.spice" in fitting.deck(template, {"HEADER": "header.spice", "STOP": "300n"})
     with pytest.raises(fitting.FitError):
         fitting.deck(template, {"HEADER": "header.spice"})
+
+
+# ngspice runs
+
+def fake_ngspice(folder, monkeypatch, log, code=0):
+    """An ngspice on PATH that prints a stored log and exits with code."""
+    tool = folder / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text(f"#!/bin/sh\ncat {CASES / log}\nexit {code}\n")
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
+
+
+def test_finished_run_passes(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "finished_tran.log")
+    fitting.simulate(tmp_path, "adc_fit.sp")
+    assert "Data Rows : 3040" in (tmp_path / "adc_fit.log").read_text()
+
+
+@pytest.mark.parametrize("log, code", [("stopped_tran.log", 0), ("finished_tran.log", 1)])
+def test_stopped_or_failed_run_fails(tmp_path, monkeypatch, log, code):
+    fake_ngspice(tmp_path, monkeypatch, log, code)
+    with pytest.raises(fitting.FitError, match="ngspice failed"):
+        fitting.simulate(tmp_path, "adc_fit.sp")
+
+
+def test_log_failures_names_each_stop():
+    text = (CASES / "stopped_tran.log").read_text()
+    failures = fitting.log_failures(text)
+    assert len(failures) == 2
+    assert failures[0].startswith("doAnalyses: TRAN:  Timestep too small")
+    assert failures[1] == "tran simulation(s) aborted"
+    assert fitting.log_failures("Error: unknown subckt: xcore\n") == ["Error: unknown subckt: xcore"]
+    assert fitting.log_failures((CASES / "finished_tran.log").read_text()) == []

@@ -203,9 +203,24 @@ def test_post_prints_known_answer(tmp_path, monkeypatch, capsys):
     assert printed["x0_offset_mv"] == pytest.approx(1.7, abs=1e-3)
     assert printed["df_m5_mhz"] == pytest.approx(-2.0, abs=1e-4)
     assert printed["df_p1_mhz"] == pytest.approx(0.4, abs=1e-4)
-    assert printed["df_0_mhz"] == pytest.approx(0.0, abs=1e-4)
+    assert "df_0_mhz" not in printed
     assert printed["slope_mhz_per_v"] == pytest.approx(400.0, rel=1e-3)
     assert printed["lock_slope_ratio"] == pytest.approx(1.0, abs=1e-3)
+    assert printed["f_x0_mhz"] == pytest.approx(56.0, abs=1e-3)
+
+
+def test_post_resolution_from_the_nearest_records(tmp_path, monkeypatch, capsys):
+    made = records(linear)
+    time = made["m1"]["time"]
+    spread = np.array([-2, -1, 0, 1, 2]) * 1e3
+    f_a = CENTRE + linear(-1e-3) / 2
+    for index, delta in enumerate(spread):
+        made["m1"][TAP.format(ring="a", tap=index)] = ring_taps(time, f_a + delta)[index]
+    for label, columns in made.items():
+        write_record(tmp_path / f"ring_lock_zone_{label}", columns)
+    printed = run_post(monkeypatch, capsys, tmp_path)
+    error = np.std(spread, ddof=1) / np.sqrt(5)
+    assert printed["df_resolution_khz"] == pytest.approx(error / np.sqrt(2) / 1e3, rel=0.1)
     assert printed["f_x0_mhz"] == pytest.approx(56.0, abs=1e-3)
 
 

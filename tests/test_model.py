@@ -1,10 +1,11 @@
 import dataclasses
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ringadc import model, spectrum
+from ringadc import counting, model, spectrum
 
 CASES = Path(__file__).resolve().parent / "cases"
 TS = 4e-9
@@ -122,3 +123,32 @@ def test_build_error_fails(tmp_path, monkeypatch):
 def test_run_without_a_record_fails(tmp_path):
     with pytest.raises(model.ModelError):
         model.run(model.Parameters(), tmp_path)
+
+
+# gain and offset of the fitted curves
+
+def adc_model_bench():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    try:
+        import adc_model
+    finally:
+        sys.path.pop(0)
+    return adc_model
+
+
+def test_gain_offset_known_answer():
+    bench = adc_model_bench()
+    assert bench.NOMINAL_GAIN == pytest.approx(9250)
+    gain, offset = bench.gain_offset([55e6, 150e6, 0, 0, 0], [55e6, -150e6, 0, 0, 0])
+    assert gain == pytest.approx(7500)
+    assert offset == pytest.approx(0.0, abs=1e-12)
+    # ring A 3 MHz slow moves the equal-frequency input up by 3 MHz over 300 MHz/V
+    gain, offset = bench.gain_offset([52e6, 150e6, 0, 0, 0], [55e6, -150e6, 0, 0, 0])
+    assert offset == pytest.approx(+0.01)
+    gain, offset = bench.gain_offset([55e6, -150e6, 0, 0, 0], [55e6, 150e6, 0, 0, 0])
+    assert gain == pytest.approx(-7500)
+
+
+def test_gain_offset_without_a_crossing_fails():
+    with pytest.raises(counting.MeasureError):
+        adc_model_bench().gain_offset([120e6, 150e6, 0, 0, 0], [55e6, -150e6, 0, 0, 0])
