@@ -1,4 +1,4 @@
-adc_fit: front end and ring_core at seven DC inputs, tap edges and .noise of the ring nodes
+adc_fit: front end and ring_core at five DC inputs, tap edges and .noise of the ring nodes
 .include @HEADER@
 .include @NETLIST@
 
@@ -29,10 +29,14 @@ set wr_vecnames
 set filetype=ascii
 save v(tap_a0) v(tap_a1) v(tap_a2) v(tap_a3) v(tap_a4) v(tap_b0) v(tap_b1) v(tap_b2) v(tap_b3) v(tap_b4)
 * the input is altered in place, because a reset reloads the models and redoes gmin stepping at every input
+let pass = 0
+compose stops values @STOPS@
 foreach level @LEVELS@
+  let stop = const.stops[const.pass]
   alter vvin dc = $level
-  tran @STEP@ @STOP@
+  tran @STEP@ $&stop
   wrdata fit_$level v(tap_a0) v(tap_a1) v(tap_a2) v(tap_a3) v(tap_a4) v(tap_b0) v(tap_b1) v(tap_b2) v(tap_b3) v(tap_b4)
+  let const.pass = const.pass + 1
 end
 
 * en is low at the operating point, so each ring sits stopped in one state. only the front end's and the

@@ -48,7 +48,6 @@ def main():
     for ring in ("a", "b"):
         print(f"fit_f_{ring}_mhz = {fit.curves[ring][0] / 1e6:.4f}")
         print(f"fit_slope_{ring}_mhz_per_v = {fit.curves[ring][1] / 1e6:.3f}")
-    print(f"fit_residual_khz = {fit.residual / 1e3:.3f}")
     print(f"tap_edge_skew_pct = {fitting.edge_skew(fit.timing) * 100:.3f}")
     print(f"noise_estimate_uv = {fit.noise['difference_uv']:.2f}")
     print(f"noise_common_estimate_uv = {fit.noise['common_uv']:.2f}")

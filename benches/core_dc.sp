@@ -39,8 +39,7 @@ let pass = 0
 compose stops values 220e-9 180e-9 160e-9 180e-9 220e-9
 foreach level 0.6 0.7 0.8 0.9 1.0
   let stop = const.stops[const.pass]
-  alterparam vin_level = $level
-  reset
+  alter vvin dc = $level
   tran 200p $&stop
   wrdata core_dc_$level v(tap_a0) v(tap_a1) v(tap_a2) v(tap_a3) v(tap_a4) v(tap_b0) v(tap_b1) v(tap_b2) v(tap_b3) v(tap_b4)
   let const.pass = const.pass + 1

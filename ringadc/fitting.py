@@ -12,8 +12,8 @@ from . import counting, model, records
 from .converter import REFERENCE, RINGS, TAPS, tuning_fit
 
 ROOT = Path(__file__).resolve().parent.parent
-# seven inputs, so a degree-4 fit keeps a residual and 0.7 and 0.9 V fall between them
-LEVELS = tuple(round(0.6 + 0.4 * step / 6, 4) for step in range(7))
+# five inputs set the degree-4 curve that the model carries
+LEVELS = tuple(round(0.6 + 0.1 * step, 2) for step in range(5))
 DEGREE = 4
 RING_SOURCE_GATES = ("pdiode_a", "pdiode_b", "pcas")
 FRONT_END = ("xgm", "xbias", "xdivider_in", "xdivider_ref")
@@ -255,11 +255,21 @@ class Fit:
 
 
 TEMPLATE = ROOT / "benches/adc_fit.sp"
-# the slowest ring (about 19 MHz) keeps over three periods in the window, which starts after start-up
 STEP = 200e-12
-STOP = 250e-9
 WINDOW_START = 60e-9
 MIDDLE = 0.8
+
+
+def stop_time(level):
+    """Each input's run length (s), set by its slower ring, and the longest at mid input for the tap timing.
+
+    The window opens after start-up. The slower ring runs near 19 MHz at the span's ends (ss_cold), where
+    250 ns keeps over three of its periods, and above 37 MHz a quarter of the span inside them, where
+    160 ns keeps over three. Mid input keeps 250 ns, because its tap timing, read over fewer periods,
+    lowered the model's SNDR at ss_cold by 0.7 dB.
+    """
+    distance = abs(level - MIDDLE)
+    return 250e-9 if distance > 0.15 or distance < 0.05 else 160e-9
 
 
 def run_fit(folder, header, netlist, vdd, band, band_low, with_noise=True, levels=LEVELS):
@@ -268,7 +278,7 @@ def run_fit(folder, header, netlist, vdd, band, band_low, with_noise=True, level
     folder.mkdir(parents=True, exist_ok=True)
     text = deck(TEMPLATE, {
         "HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "LEVELS": " ".join(level_name(level) for level in levels),
-        "STEP": f"{STEP * 1e12:g}p", "STOP": f"{STOP * 1e9:g}n", "NOISE": int(with_noise), "BAND_LOW": f"{band_low:g}", "BAND": f"{band:g}"})
+        "STEP": f"{STEP * 1e12:g}p", "STOPS": " ".join(f"{stop_time(level):g}" for level in levels), "NOISE": int(with_noise), "BAND_LOW": f"{band_low:g}", "BAND": f"{band:g}"})
     (folder / "adc_fit.sp").write_text(text)
     simulate(folder, "adc_fit.sp")
 
@@ -277,7 +287,7 @@ def run_fit(folder, header, netlist, vdd, band, band_low, with_noise=True, level
     for level in levels:
         record = records.read_wrdata(folder / f"fit_{level_name(level)}")
         for ring in RINGS:
-            ring_at_level = ring_timing(record, ring, vdd, WINDOW_START, STOP)
+            ring_at_level = ring_timing(record, ring, vdd, WINDOW_START, stop_time(level))
             frequencies[ring].append(ring_at_level.frequency)
             if abs(level - MIDDLE) < 1e-9:
                 timing[ring] = ring_at_level

@@ -70,6 +70,16 @@ def test_curves_recover_polynomial():
     assert residual < 1.0
 
 
+def test_stop_time_keeps_three_periods_of_the_slower_ring():
+    assert fitting.stop_time(0.6) == pytest.approx(250e-9)
+    assert fitting.stop_time(1.0) == pytest.approx(250e-9)
+    assert fitting.stop_time(0.8) == pytest.approx(250e-9)
+    assert fitting.stop_time(0.7) == pytest.approx(160e-9)
+    assert fitting.stop_time(0.9) == pytest.approx(160e-9)
+    for level, slowest in ((0.6, 19e6), (0.7, 37e6), (0.8, 37e6), (0.9, 37e6), (1.0, 19e6)):
+        assert (fitting.stop_time(level) - fitting.WINDOW_START) * slowest > 3
+
+
 def test_curves_refuse_swapped_rings():
     levels = fitting.LEVELS
     x = np.asarray(levels) - 0.8
