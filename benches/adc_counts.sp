@@ -31,7 +31,8 @@ save v(xdut.clk_int)
 
 * each input starts from its own operating point, as in adc_dc
 foreach level 0.6 0.8 1.0
-  alter vvin dc = $level
+  alterparam vin_level = $level
+  reset
   tran 200p 460n
   wrdata adc_counts_$level v(xdut.clk_int)
   + v(fdc_a0) v(fdc_a1) v(fdc_a2) v(fdc_a3) v(fdc_a4) v(fdc_b0) v(fdc_b1) v(fdc_b2) v(fdc_b3) v(fdc_b4)

@@ -29,9 +29,9 @@ save v(vin_source) v(vref_source) i(vvdd) i(vvin) i(vvref) v(xdut.clk_int)
 + v(xdut.tap_a0) v(xdut.tap_a1) v(xdut.tap_a2) v(xdut.tap_a3) v(xdut.tap_a4)
 + v(xdut.tap_b0) v(xdut.tap_b1) v(xdut.tap_b2) v(xdut.tap_b3) v(xdut.tap_b4)
 + v(xdut.xcore.ring_a) v(xdut.xcore.ring_b)
-* the input is altered in place, because a reset reloads the models and redoes gmin stepping at every input
 foreach level 0.6 0.7 0.8 0.9 1.0
-  alter vvin dc = $level
+  alterparam vin_level = $level
+  reset
   tran 200p 460n
   wrdata adc_dc_$level v(vin_source) v(vref_source) i(vvdd) i(vvin) i(vvref) v(xdut.clk_int)
   + v(fdc_a0) v(fdc_a1) v(fdc_a2) v(fdc_a3) v(fdc_a4) v(fdc_b0) v(fdc_b1) v(fdc_b2) v(fdc_b3) v(fdc_b4)

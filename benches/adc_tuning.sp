@@ -29,7 +29,8 @@ save v(xdut.clk_int)
 + v(xdut.tap_b0) v(xdut.tap_b1) v(xdut.tap_b2) v(xdut.tap_b3) v(xdut.tap_b4)
 + v(xdut.xcore.ring_a) v(xdut.xcore.ring_b)
 foreach level 0.6 0.7 0.8 0.9 1.0
-  alter vvin dc = $level
+  alterparam vin_level = $level
+  reset
   * clocks 12 to 62 and the falling edge after them
   tran 200p 256n
   wrdata adc_tuning_$level v(xdut.clk_int)

@@ -16,7 +16,9 @@ rvin vin_source vin 200
 vvref vref_source 0 0.8
 rvref vref_source vref 100
 iibias vdd ibias 10u
-vclk clk_source 0 pulse(0 {vdd} 2n 200p 200p 1.8n 4n)
+* the clock is held low to cut the run time by nearly three. against a running clock that moved kv by
+* -0.4 and +0.3 mhz/v at tt and ss_cold. the fdc slices still load the taps.
+vclk clk_source 0 0
 rclk clk_source clk 50
 ven en_source 0 pulse(0 {vdd} 5n 100p 100p 1 2)
 ren en_source en 1k

@@ -42,7 +42,8 @@ compose offsets values (-5e-3) (-2e-3) (-1e-3) 1e-3 2e-3 5e-3
 * equal-frequency input
 * tap 0 of each ring from 50 ns to the end of the run, the period count rounded from the first period
 foreach level 0.79 0.81
-  alter vvin dc = $level
+  alterparam vin_level = $level
+  reset
   tran 200p 130n
   let half = v(vdd)[0] / 2
   meas tran first_a when v(tap_a0)=$&half rise=1 td=50n
@@ -77,7 +78,8 @@ echo ring_lock_zone: equal-frequency input $&const.x0 V
 let const.pass = 0
 foreach label m5 m2 m1 p1 p2 p5
   let level = const.x0 + const.offsets[const.pass]
-  alter vvin dc = $&level
+  alterparam vin_level = $&level
+  reset
   tran 200p 400n
   wrdata ring_lock_zone_$label v(vin_source) v(tap_a0) v(tap_a1) v(tap_a2) v(tap_a3) v(tap_a4) v(tap_b0) v(tap_b1) v(tap_b2) v(tap_b3) v(tap_b4)
   let const.pass = const.pass + 1
