@@ -13,7 +13,7 @@ Each ring has five inverter stages on its own supply node, which its mirrored cu
                                      fold, 1/Rd fold reference)
     ibias --> bias_mirror --> tail, fold and cascode biases        clk --> clock_buffer --> 20 TSPC flip-flops;  en --> ring_core
 
-Figures in this datasheet name the bench and the run that made them, and say whether they come from the extracted layout, the schematic or the behavioural model. Unless a figure says otherwise it comes from ``make check`` (``signoff run`` on signoff/ringadc.toml and signoff/ring_core.toml), in which ring_core is simulated from its extracted layout and the other blocks from their schematics with estimated wire loads. The model's figures come from curves, tap timing and noise fitted at the same corner and sample on that same circuit.
+Figures in this datasheet name the bench and the run that made them, and say whether they come from the extracted layout, the schematic or the behavioural model. Unless a figure says otherwise it comes from ``make check`` in a clean clone of commit 7cfc022, whose circuits, benches and code are this revision's (``signoff run`` on signoff/ringadc.toml and signoff/ring_core.toml), in which ring_core is simulated from its extracted layout and the other blocks from their schematics with estimated wire loads. The model's figures come from curves, tap timing and noise fitted at the same corner and sample on that same circuit.
 
 Ports
 -----
@@ -127,9 +127,9 @@ Performance
    * - Kv per ring at 125 C, ss with high passives (MHz/V)
      - at least 150
      -
-     - 164.1
+     - 163.9
      -
-     - adc_dc
+     - adc_tuning
      - extracted
    * - Highest ring frequency (MHz)
      - at most 120
@@ -143,7 +143,7 @@ Performance
      -
      -
      - 111.0
-     - adc_dc
+     - adc_tuning
      - extracted
    * - Lowest ring frequency (MHz)
      -
@@ -184,8 +184,8 @@ Performance
      - at most -48
      -
      -
-     - -67.1, -63.4
-     - adc_dc
+     - -67.4, -63.2
+     - adc_tuning
      - extracted
    * - Power, decimator excluded (mW)
      - at most 1.6 at tt
@@ -197,8 +197,8 @@ Performance
    * - Mid-input frequency shift, 1.62 to 1.98 V, worst of -40 and 125 C (%)
      - at most 2
      - 0.40
-     - 0.30
-     - 0.45
+     - 0.29
+     - 0.44
      - ring_supply
      - extracted
    * - Start-up to full swing (ns)
@@ -231,14 +231,14 @@ Performance
      - schematic
    * - SNDR in 2.5 MHz, -1 dBFS 200 kHz tone, 4096 words (dB)
      - at least 44 (50 stretch)
-     - 55.98
-     - 53.58
-     - 56.24
+     - 55.96
+     - 53.21
+     - 56.26
      - adc_model
      - model
    * - The same, least of eight mismatch samples (dB)
      - at least 44
-     - 53.27
+     - 52.98
      -
      -
      - adc_model
@@ -247,7 +247,7 @@ Performance
      - at most 1
      - 0.318
      - 0.181
-     - 0.142
+     - 0.283
      - adc_agreement
      - model and extracted
    * - SQNR in 2.5 MHz, ideal parameters (dB)
@@ -265,11 +265,11 @@ Performance
      - model_ideal
      - model
 
-The tone at ss_cold and ff_hot comes from ``make tone-corners`` (doc/results/tone_corners.csv), the rest from ``make check``. fe_bandwidth simulates the front end alone from its schematic, loaded by copies of the ring sources. With mismatch at ff_hot and 1.62 V, four fixed-seed samples counted at most 1 edge wrong in 100 clocks (row count_error_mismatch). The corner crossings and the tt mismatch run are in doc/results (crossings.csv, crossings_fdc_aperture.csv, mismatch.csv).
+The tone at ss_cold and ff_hot comes from ``make tone-corners`` at an earlier revision (commit 10c365c, doc/results/tone_corners.csv), whose circuit and tone deck are this revision's apart from the deck's single ngspice thread, and it was not rerun. The rest comes from ``make check``. fe_bandwidth simulates the front end alone from its schematic, loaded by copies of the ring sources. With mismatch at ff_hot and 1.62 V, four fixed-seed samples counted at most 1 edge wrong in 100 clocks at 0.6, 0.8 and 1.0 V (adc_counts, row count_error_mismatch). The corner crossings and the tt mismatch run are in doc/results (crossings.csv, crossings_fdc_aperture.csv, mismatch.csv).
 
-The drawn core alone, fed by the schematic front end (signoff/ring_core.toml), has a least Kv chord of 182.4, 161.9 and 199.9 MHz/V at tt, ss_cold and ff_hot (core_dc). Its rings do not pull each other: near the equal-frequency input the differential frequency's slope across 1 and 2 mV is 1.005 to 1.008 times its slope across 5 mV (ring_lock_zone). It measures 63.5 x 67.0 um (4256 um2).
+The drawn core alone, fed by the schematic front end with the FDC clock held (signoff/ring_core.toml), has a least Kv chord of 181.9, 162.3 and 199.9 MHz/V at tt, ss_cold and ff_hot (core_dc). Near the equal-frequency input the differential frequency's slope across 1 and 2 mV is 1.0077, 1.0135 and 1.0074 times its slope across 5 mV at tt, ss_cold and ff_hot (ring_lock_zone), so the bench saw no dead zone (the row's bound of 0.8 allows one of about 0.5 mV either side). That bench starts both rings in phase and runs 400 ns a point, so coupling that holds the rings far from in phase, or a lock that takes longer to form, is not covered. It measures 63.5 x 67.0 um (4256 um2).
 
-Gain and offset are untrimmed. The word gain is 9815 LSB/V at tt, 8623 at ss_cold and 11038 at ff_hot, which is 0, -12.1 and +12.5 % against the typical 9815 LSB/V (adc_model, from the curves fitted on the extracted core). Full scale (0.2 V either side of the reference) therefore reads about 1960 words at tt, 1720 at ss_cold and 2210 at ff_hot, and with the decimator's gain of 625 the word can never pass 3125. The input-referred offset is +1.78, +1.61 and +1.96 mV at tt, ss_cold and ff_hot (adc_model; adc_dc gives +1.8, +1.6 and +2.0 mV from its five inputs), most of it from the 200 ohm rail source and the 100 ohm reference source on unequal loads. The -1 dBFS tone at tt peaks at 1750 words (adc_tone).
+Gain and offset are untrimmed. The word gain is 9803 LSB/V at tt, 8623 at ss_cold and 11024 at ff_hot (adc_model, from the curves fitted on the extracted core), which is +6.0, -6.8 and +19.2 % against the design gain of 9250 LSB/V, the planned Kv of 185 MHz/V a ring through the decimator. Full scale (0.2 V either side of the reference) therefore reads about 1960 words at tt, 1720 at ss_cold and 2200 at ff_hot, and with the decimator's gain of 625 the word can never pass 3125. The input-referred offset is +1.79, +1.61 and +1.96 mV at tt, ss_cold and ff_hot (adc_model; adc_dc gives +1.8, +1.6 and +2.0 mV from its five inputs), most of it from the 200 ohm rail source and the 100 ohm reference source on unequal loads. The -1 dBFS tone at tt peaks at 1750 words (adc_tone).
 
 .. list-table:: Untrimmed spread with mismatch, eight fixed-seed samples at tt
    :header-rows: 1
@@ -281,12 +281,12 @@ Gain and offset are untrimmed. The word gain is 9815 LSB/V at tt, 8623 at ss_col
      - 5.76
      - 4.0
    * - Gain error (%)
-     - 1.80
+     - 1.91
      - 2.1
 
-The two runs draw their mismatch on different netlists (the fitting deck and the whole circuit), so their samples are not the same circuits and the two columns are two estimates of one spread.
+The model's gain error is taken against the design gain of 9250 LSB/V and the transistors' against their own run without mismatch. The two runs draw their mismatch on different netlists (the fitting deck and the whole circuit), so their samples are not the same circuits and the two columns are two estimates of one spread.
 
-.. list-table:: Power by block at mid input, 1.8 V (adc_power at tt)
+.. list-table:: Power by block at mid input, 1.8 V (adc_power at tt, ``signoff sim`` of this revision outside CI, extracted core)
    :header-rows: 1
 
    * - Block
@@ -313,7 +313,7 @@ Behavioural model
 
 The model (model/ringadc_model.sv, run in Icarus with rtl/decimator.sv) advances one phase integrator a ring every clock by the ring's frequency at the input of that clock. Each ring has five taps, each high over its own fitted share of the ring's phase, and each tap has an FDC (a sample at the clock, a delayed copy and their XOR) whose bits feed the decimator RTL unchanged. Long records (the 4096-word tones at every corner and sample, and the sweeps below) use the model, because a tone of that length on transistors would take days.
 
-adc_model fits the model once for every corner and mismatch sample, in one ngspice run of the front end and the extracted ring_core with the FDC slices as tap loads and the clock held. Nine DC inputs from 0.6 to 1.0 V give each ring's frequency from a straight-line fit through its tap edges, and a polynomial of fourth degree in vin - 0.8 V goes through the nine points (largest residual 4.2 to 14.9 kHz). Each tap's rising edge and high share are read against tap 0 at 0.8 V. The ten tap edges of a period sit within 1.3 to 3.1 % of a period of even spacing.
+adc_model fits the model once for every corner and mismatch sample, in one ngspice run of the front end and the extracted ring_core with the FDC slices as tap loads and the clock held. Five DC inputs from 0.6 to 1.0 V give each ring's frequency from a straight-line fit through its tap edges after start-up, over 250 ns at the span's ends and at 0.8 V and 160 ns at 0.7 and 0.9 V, and the polynomial of fourth degree in vin - 0.8 V through the five points is the ring's curve. Each tap's rising edge and high share are read against tap 0 at 0.8 V. The ten tap edges of a period sit within 1.2 to 3.5 % of a period of even spacing (tap_edge_skew_pct).
 
 The frequency noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Three .noise runs at 0.8 V, with the rings stopped, take the noise of each ring's supply node and of their difference over 2.44 kHz to 2.5 MHz. Only the generators of the dividers, the bias, the transconductor and the ring sources are summed, and each is referred to vin. The difference becomes white frequency noise on f_a - f_b through the two rings' slopes and is applied half to each ring in antiphase. The common mode, from the same generators, is one shared draw that moves each ring by its own slope, so that it cancels in the difference only as far as the slopes match. The draws come from fixed seeds.
 
@@ -325,13 +325,13 @@ The frequency noise is an estimate from .noise, because ngspice has no periodic 
      - ss_cold
      - ff_hot
    * - Difference (uV rms)
-     - 137.8
+     - 137.9
      - 131.6
      - 148.8
    * - Common mode (uV rms)
-     - 473.9
-     - 453.8
-     - 501.0
+     - 473.6
+     - 453.5
+     - 500.7
 
 The model leaves out the rings' own phase noise and jitter, the clock's jitter, the front end's bandwidth (7.5 MHz or more against a 200 kHz tone), the tap timing's change with frequency (it keeps the timing at 0.8 V), metastability in the first flip-flop, and any coupling between the rings. It is checked against the transistors at every corner by adc_agreement, which counts A minus B over 100 clocks at five DC inputs on the whole circuit and in the model fitted at that corner.
 
@@ -340,7 +340,7 @@ With ideal parameters (Kv of 150 MHz/V a ring, 55 MHz at mid input, -1 dBFS, no 
 Crossings and mismatch
 ----------------------
 
-Each block's shortest bench was run once at six crossings of process, supply, temperature and passives that the three corners leave out (``make crossings``, ring_core extracted, outside CI; doc/results/crossings.csv, crossings_ring_supply.csv and crossings_fdc_aperture.csv). Every row of the specification holds at every crossing. The first ring_supply runs failed because the script pinned a supply that the bench sets itself, and they stay in crossings.csv as failed; crossings_ring_supply.csv holds the repeated runs.
+Each block's shortest bench was run once at six crossings of process, supply, temperature and passives that the three corners leave out (``make crossings``, ring_core extracted, outside CI; doc/results/crossings.csv, crossings_ring_supply.csv, crossings_fdc_aperture.csv and crossings_fdc_window.csv). The tables were made at earlier revisions on this revision's circuit (crossings.csv and crossings_ring_supply.csv at commit 10c365c, the aperture table at b8b2d0a and the window table at eff9329), with the benches as they were then. The first ring_supply runs failed because the script pinned a supply that the bench sets itself, and they stay in crossings.csv as failed; crossings_ring_supply.csv holds the repeated runs. Apart from those, every bench met at every crossing every row that it prints. The model, the tone and fe_bandwidth were not run there.
 
 .. list-table::
    :header-rows: 1
@@ -546,4 +546,4 @@ Plots
 
 .. image:: plots/ring_core_layout.png
 
-In the amplitude sweep the model reads less at -15 dBFS than at -20 dBFS. There the rings swing through 50 MHz, where each ring gives exactly two counts a clock and its quantization error repeats instead of being spread by the phase. With both rings' curves moved up by 4 MHz the same input reads 44.3 dB against 37.6 dB (a scratch run of the model at ss_cold). The effect has not been looked for on transistors, whose own ring jitter the model leaves out.
+In the amplitude sweep the model reads less at -15 dBFS than at -20 dBFS. There the rings swing through 50 MHz, where each ring gives exactly two counts a clock and its quantization error repeats instead of being spread by the phase. At this revision's ss_cold fit it reads 37.7 dB against 39.4 dB at -20 dBFS. With both rings' curves moved up by 4 MHz the same input read 44.3 dB against 37.6 dB (a scratch run of the model at ss_cold on the fit of an earlier revision). The effect has not been looked for on transistors, whose own ring jitter the model leaves out.

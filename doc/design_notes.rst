@@ -132,3 +132,37 @@ Agreement deck ran at the typical supply
 ----------------------------------------
 
 adc_agreement builds its transistor deck from adc_dc's, which sets vdd to 1.8 V for runs by hand. In the first runs that line followed the corner's header and overrode it, so ss_cold and ff_hot ran at 1.8 V. The slow ring then ran 4 % slower and the fast ring 0.6 % faster than the fit at 1.62 V, and the agreement read 1.06 % of span at ss_cold against at most 1 %. The command now removes the deck's own vdd, so the header's supply holds. A fit with the clock running instead of held moved the ring frequencies by under 1e-4 (ss_cold), so the clock was not the cause and the fit keeps it held.
+
+Sign-off run past its CPU budget
+--------------------------------
+
+A clean-clone ``make check`` took 343 CPU minutes (49.6 minutes wall on 8 cores), and CI may run on 2 cores with a 120-minute limit, so the whole run must stay within 180 CPU minutes. Every row, corner, mismatch sample and fault was kept. Each cut below was run beside the figures that it replaces, and unless a figure is named, they moved by less than their scatter between windows of one record or between model seeds.
+
+#. One ngspice thread. The ngspice here is built with OpenMP and runs two threads unless told otherwise, and adc_dc, adc_tone, ring_supply, ring_startup, core_dc and fe_bandwidth did not set it. 120 ns of adc_dc at 0.8 V and tt took 33.1 CPU s on two threads and 23.0 s on one (20.7 and 23.5 s wall, scratch copies of the sign-off deck). Every deck now sets one thread.
+#. Own rows at extra corners on shorter benches. Seven of adc_dc's ten runs served only own rows. kv_ss_hot, fmax_ff_cold, hd2_fit_low_supply and hd3_fit_low_supply need only the tuning curve, so they now read adc_tuning, the same circuit and stimulus with each ring's frequency taken over clocks 12 to 62 (256 ns an input in place of 460 ns). count_error_mismatch needs the count over 100 clocks at three inputs, so it reads adc_counts at 0.6, 0.8 and 1.0 V, where the span's ends hold each ring's highest frequency and shortest phase. At tt adc_counts gave adc_dc's count error, span and shortest phase exactly. The fitted harmonics at ff_hot and 1.62 V read -67.4 and -63.2 dBc against -67.1 and -63.4 dBc, inside the scatter between 50-clock windows of one record (HD3 at tt reads -74.5 to -92 dBc over such windows, HD2 -61 to -64.6 dBc).
+#. Inputs altered in place where the clock is held. A reset between inputs reloads the SKY130 models and redoes gmin stepping. The fitting deck, whose clock is held, now alters the input source instead, and its five inputs took 72.4 CPU s that way against 91.0 s with resets (side by side, ss_cold). In the decks whose clock runs, the same change made each input slower: the sign-off run with it took 1634 s for adc_dc's three runs against 1282 s, and core_dc and ring_lock_zone rose by a quarter too, so adc_dc, adc_tuning, adc_counts, adc_agreement's transistor deck and ring_lock_zone keep their resets.
+#. core_dc holds its clock. The fitting deck had shown the clock to matter little for the ring frequencies, and a held clock runs core_dc nearly three times as fast (71 s against about 200 s a corner). Against the running clock, Kv moved by -0.38 MHz/V at tt (181.90) and +0.34 MHz/V at ss_cold (162.26), a little more than the 0.2 to 0.3 MHz/V between windows of one record, because the clocked FDC inputs load the taps a little differently. adc_dc keeps the running clock for the locked Kv row. The same hold in adc_tuning moved the fitted HD2 at ss_cold by 5.5 dB (-55.6 against -61.1 dBc), so adc_tuning keeps its clock.
+#. Records no longer than their figures need. ring_supply measures each supply end over 60 to 160 ns of its own transient (from 100 to 300 ns): 0.396 % against 0.403 % at tt, inside the 0.04 % spread between windows. ring_startup stops 300 ns after enable (from 500 ns), which still holds six periods of the slowest ring, and its settle times at tt did not change. core_dc stops each input at 160 to 220 ns (from 300 ns), and Kv moved by at most 0.1 MHz/V at the three corners.
+#. A fit with the inputs that its curve needs. The model carries a degree-4 curve for each ring, which five inputs set, so the fitting deck runs 0.6 to 1.0 V in steps of 0.1 V (from nine inputs). Each input's run ends when the slower ring has passed over three periods after start-up, 250 ns at the span's ends and 160 ns at 0.7 and 0.9 V, at a 200 ps step (from 300 ns at 100 ps). Mid input keeps 250 ns, because 160 ns there lowered the model's SNDR at ss_cold from 53.6 to 52.9 dB through a noisier tap timing. The noise runs take 10 points a decade (from 20). The model's SNDR then read 55.96, 53.21 and 56.26 dB at tt, ss_cold and ff_hot in the sign-off run, against 55.98, 53.58 and 56.24 dB, and error_pct_span read 0.318, 0.181 and 0.283 % against 0.318, 0.181 and 0.142 %, one count more at ff_hot. The ss_cold figure lies 0.13 dB under the least of eight model seeds on the nine-input fit (53.34 to 53.58 dB), which is the cost of the shorter fit. HD3 read -60.75 dBc there against -60.27 dBc, and the offset, gain and noise estimates moved by under 0.1 %.
+#. ring_lock_zone dropped its point at the equal-frequency input, which does not enter the ratio, and searches for that input over 130 ns in place of 150 ns. Its six 400 ns points stay, because the rings start in phase and a shorter point reads the same dead zone nearer 1 (an Adler model of the two rings gives 0.82 at 400 ns and 0.90 at 300 ns for a zone of 0.5 mV either side).
+#. Faults at the tightest corner. The planted degeneration fault reruns core_dc at ss_cold alone, through row kv_ss_cold (caught at 93.9 MHz/V), and the mirror fault reruns adc_model at ss_cold alone, through row sndr_ss_cold, in place of all three corners. Each row repeats its locked row at the corner where the figure is least.
+
+The clean-clone run of commit 7cfc022 then took 177.3 CPU minutes and 27.9 minutes wall on 8 cores (``.ci/run`` under ``/usr/bin/time``), with both configurations SIGNOFF PASS. By run, in CPU minutes estimated from each run's wall time in that run: fdc_aperture 24.4, adc_model 21.0, adc_agreement 21.1, adc_tone 20.0, ring_lock_zone 19.7, adc_dc 18.9, adc_counts 11.0, adc_tuning 9.8, fdc_window 7.7, ring_supply 6.3, ring_startup 6.1, core_dc 5.5, decimator_flow 2.2 and the two circuit faults 3.0. The margin under 180 CPU minutes is small, and the next savings are in fdc_aperture and ring_lock_zone, whose run lengths set their figures' meaning.
+
+Cuts that were tried and not kept:
+
+* A 10 ps step in fdc_window moved the latest FDC output change at ff_hot from 1.16 to 1.42 ns, past the 1.2 ns limit, and a 200 ns record moved it at ss_cold from 0.823 to 0.807 ns. The bench keeps its 5 ps step and 258 ns. The figure's dependence on the step belongs to the late sampler output of the review of the landed converter.
+* A shorter aperture search in fdc_aperture (coarse and medium passes, then 9 edges at 1 ps and 21 at 0.2 ps) took 217 s against 469 s at tt with the same flip points within 0.1 ps, but at ss_cold its finest rising pass reversed once within 0.4 ps of the flip, which the post script refuses. A fine pass of fewer edges would not reach the 7 ps past the flip point that the post script asks for. The 101-edge passes stay.
+* A tanh clock without breakpoints saved a third of ring_lock_zone's time steps but put 37 to 55 ps rms of numerical jitter on the FDC clock, against 1.2 ps with the pulse source.
+* A larger step limit does not help the whole-circuit decks, whose steps are set by the truncation error at the ring and clock edges. 120 ns of adc_dc took 24.8 CPU s with a 1 ns limit and 24.3 s with a 500 ps step, against 23.0 s at 200 ps.
+* ``.options klu`` in adc_dc saved 9 % of CPU at tt but moved count_error from 1 to 2.
+
+Fit runs that stopped were read
+-------------------------------
+
+ngspice reports a transient that stops with "Timestep too small" and "simulation(s) aborted", then still runs wrdata, and the fitting code read whatever part of the record had been written. ``fitting.simulate`` now fails on those messages, and ``fitting.ring_timing`` fails a record that ends before its stop time. The first run of the deck without resets showed the value of the check: the tap save list left .noise with nothing to write, and the run stopped instead of passing unnoticed. The deck now drops its saves before the noise runs.
+
+Gain error against an earlier run
+---------------------------------
+
+adc_model compared every gain with 9815 word/V, a result copied from an earlier tt run, so gain_error_pct would have gone stale with any change to the circuit. It is now taken against 9250 word/V, the planned Kv of 185 MHz/V a ring through the decimator's 625 and ten counts a ring period, a design value stated once in the bench.

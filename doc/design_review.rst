@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in writing it. They worked concrete cases by calculation from the plan's equations, the SKY130 model files and the sky130_fd_sc_hd Liberty tables, and simulated no circuit. The plan carries the fixes below. A second reading of the plan, also without simulation, gave the cases in the second table. The third table holds the findings of the corner runs on the first whole circuit, which were simulated. The last two tables hold the reviews of the gate load and front-end change and of the interface between the FDC slices and the decimator.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in writing it. They worked concrete cases by calculation from the plan's equations, the SKY130 model files and the sky130_fd_sc_hd Liberty tables, and simulated no circuit. The plan carries the fixes below. A second reading of the plan, also without simulation, gave the cases in the second table. The third table holds the findings of the corner runs on the first whole circuit, which were simulated. The next two tables hold the reviews of the gate load and front-end change and of the interface between the FDC slices and the decimator, and the last one the review of the converter once the specification stood.
 
 First review
 ------------
@@ -173,3 +173,38 @@ A review of the timing between the FDC slices and the decimator, made when the d
      - high
      - The decimator takes the FDC bits on the falling edge and passes them to the rising edge with no logic between. The flow's input delays bound the FDC output window, 0.25 ns at least and 1.20 ns at most after the rising edge.
      - fdc_window rows fdc_window_early and fdc_window_late at every corner and fdc_window_early_cold at ff, 1.98 V, -40 C; make crossings BENCHES=fdc_window (doc/results); decimator_flow rows setup_slack and hold_slack
+
+Review of the landed converter
+------------------------------
+
+Held once the specification stood, on the netlists, the sign-off run's waveforms, scratch decks, every bench and every document. Findings 1 and 2 are open in this revision, and the transistor tone is not yet compared with the model on the same record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 24 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - 1
+     - The sampler sees a slow rising edge, and its output can settle after the decimator reads it on the falling edge. The restored taps rise in 1.46, 2.32 and 1.13 ns at tt, ss_cold and ff_hot, and FDC outputs in adc_dc changed up to 2.21 ns after the rising edge at ss_cold, about 1 in 1000 to 4000 transitions. Such an edge is lost for good, and count_error over 100 clocks cannot see that rate.
+     - high
+     - Open. fdc_window's latest change at ff_hot also moves from 1.16 to 1.42 ns when its step is 10 ps in place of 5 ps (design notes, sign-off run past its CPU budget).
+     - none yet
+   * - 2
+     - The ring currents follow the input through a pole that moves with the signal, and the model is static. The transistor tone at tt reads 48.6 dB with HD3 at -49.8 dBc in bin 3 of 64, where the model on the same record reads 56.2 to 58.8 dB, and HD3 falls to -61.8 dBc for a tone a third as fast.
+     - high
+     - Open.
+     - none yet
+   * - 3
+     - A fit run that stopped mid-transient could still give figures, because the fit failed only on a non-zero exit or a line beginning with "error", while ngspice writes the part of the record that it reached.
+     - medium
+     - Fixed. The fit fails on a stopped analysis and on a record that ends before its stop time.
+     - tests/test_fitting.py, with a truncated record and a log of a stopped run
+   * - 4
+     - Documents gave figures that the revision's run did not make: lock_slope_ratio and core_dc's Kv from before a bench change, a gain error against a copied constant, "the rings do not pull each other", "every row holds at every crossing", and corner tones said to be of the same revision.
+     - low
+     - Fixed. The figures come from the sign-off run that the README names, the gain error is taken against a design value stated in adc_model, and the sentences say what was run.
+     - README and datasheet against that run
