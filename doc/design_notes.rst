@@ -145,7 +145,7 @@ A clean-clone ``make check`` took 343 CPU minutes (49.6 minutes wall on 8 cores)
 #. Records no longer than their figures need. ring_supply measures each supply end over 60 to 160 ns of its own transient (from 100 to 300 ns): 0.396 % against 0.403 % at tt, inside the 0.04 % spread between windows. ring_startup stops 300 ns after enable (from 500 ns), which still holds six periods of the slowest ring, and its settle times at tt did not change. core_dc stops each input at 160 to 220 ns (from 300 ns), and Kv moved by at most 0.1 MHz/V at the three corners.
 #. A fit with the inputs that its curve needs. The model carries a degree-4 curve for each ring, which five inputs set, so the fitting deck runs 0.6 to 1.0 V in steps of 0.1 V (from nine inputs). Each input's run ends when the slower ring has passed over three periods after start-up, 250 ns at the span's ends and 160 ns at 0.7 and 0.9 V, at a 200 ps step (from 300 ns at 100 ps). Mid input keeps 250 ns, because 160 ns there lowered the model's SNDR at ss_cold from 53.6 to 52.9 dB through a noisier tap timing. The noise runs take 10 points a decade (from 20). The model's SNDR then read 55.96, 53.21 and 56.26 dB at tt, ss_cold and ff_hot in the sign-off run, against 55.98, 53.58 and 56.24 dB, and error_pct_span read 0.318, 0.181 and 0.283 % against 0.318, 0.181 and 0.142 %, one count more at ff_hot. The ss_cold figure lies 0.13 dB under the least of eight model seeds on the nine-input fit (53.34 to 53.58 dB), which is the cost of the shorter fit. HD3 read -60.75 dBc there against -60.27 dBc, and the offset, gain and noise estimates moved by under 0.1 %.
 #. ring_lock_zone dropped its point at the equal-frequency input, which does not enter the ratio, and searches for that input over 130 ns in place of 150 ns. Its six 400 ns points stay, because the rings start in phase and a shorter point reads the same dead zone nearer 1 (an Adler model of the two rings gives 0.82 at 400 ns and 0.90 at 300 ns for a zone of 0.5 mV either side).
-#. Faults at the tightest corner. The planted degeneration fault reruns core_dc at ss_cold alone, through row kv_ss_cold (caught at 93.9 MHz/V), and the mirror fault reruns adc_model at ss_cold alone, through row sndr_ss_cold, in place of all three corners. Each row repeats its locked row at the corner where the figure is least.
+#. Faults at the tightest corner. The planted degeneration fault reruns core_dc at ss_cold alone, through row kv_ss_cold (caught at 94.2 MHz/V in the sign-off run), and the mirror fault reruns adc_model at ss_cold alone, through row sndr_ss_cold (caught at 16.8 dB), in place of all three corners. Each row repeats its locked row at the corner where the figure is least.
 
 The clean-clone run of commit 7cfc022 then took 177.3 CPU minutes and 27.9 minutes wall on 8 cores (``.ci/run`` under ``/usr/bin/time``), with both configurations SIGNOFF PASS. By run, in CPU minutes estimated from each run's wall time in that run: fdc_aperture 24.4, adc_model 21.0, adc_agreement 21.1, adc_tone 20.0, ring_lock_zone 19.7, adc_dc 18.9, adc_counts 11.0, adc_tuning 9.8, fdc_window 7.7, ring_supply 6.3, ring_startup 6.1, core_dc 5.5, decimator_flow 2.2 and the two circuit faults 3.0. The margin under 180 CPU minutes is small, and the next savings are in fdc_aperture and ring_lock_zone, whose run lengths set their figures' meaning.
 

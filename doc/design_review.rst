@@ -19,7 +19,7 @@ First review
      - Kv taken as f/I instead of df/dI. The ring node rises with current (0.68 to 0.99 V over the span at tt), so the least chord is 110 to 130 MHz/V and the span 420 to 446 counts.
      - high
      - Kv is read from the swept ring curve at the real node voltage. The ring runs near threshold with wide devices. The plan's MIM-dominated load became a gate load (third table), and the node runs 0.56 to 1.03 V over the corners, with up to 29 % rise at ff_hot.
-     - adc_dc rows kv, kv_ss_hot and span on the extracted core, with each ring's node voltage printed at each input; ring_core row kv; make crossings, which includes ss hot and low resistors cold (doc/results)
+     - adc_dc rows kv and span and adc_tuning row kv_ss_hot on the extracted core, with each ring's node voltage printed at each input; ring_core row kv; make crossings, which includes ss hot and low resistors cold (doc/results)
    * - 2
      - Third order from the bend in f(I). A 46% node rise gives -43 to -49 dBc of third harmonic at -1 dBFS, so SNDR of 42 to 48 dB. A 20 mV offset turns it into -46 dBc of second order.
      - high
@@ -39,7 +39,7 @@ First review
      - A tap can toggle twice in a clock although f < fs/2. Ring asymmetry and restorer skew make 3.8 to 3.97 ns pulses at 120 MHz, and 2 to 18 counts are lost in 100 clocks.
      - medium
      - Shortest restored phase at least 4.1 ns, highest ring frequency about 110 MHz, restorer with equal edge delays.
-     - adc_dc rows count_error, shortest_phase and count_error_mismatch (four samples at ff_hot with 1.62 V)
+     - adc_dc rows count_error and shortest_phase, and adc_counts row count_error_mismatch (four samples at ff_hot with 1.62 V)
    * - 6
      - Modulation depth follows the resistor corner. At low resistors and -40 C the low ring gets 3.7 uA, and a 1% error in I0 is 22% of the fold branch.
      - medium
@@ -102,12 +102,12 @@ adc_dc at the three corners and at six crossings of the first whole circuit (sch
      - The tuning window is nearly shut. The least Kv came at ss, 1.62 V, 125 C with high passives (133.2 MHz/V) and the highest ring frequency at ff, 1.98 V, -40 C with low passives (105.4 MHz). Their ratio leaves no common scale that meets both limits with room, because the mean chord spreads 1.47 times, mostly with the passive corner.
      - high
      - The MIM stage load became an nfet_01v8_lvt gate, which follows the oxide corner instead of the capacitor corner, and the restorer's pull-downs were widened to work at the lower ring current that follows. The extracted core spreads 1.27 times and meets both limits with 7.7 % or more to spare at both temperature ends of every corner.
-     - adc_dc rows kv_ss_hot and fmax_ff_cold, kv and fmax at every corner on the extracted core, ring_core row kv; make crossings (doc/results)
+     - adc_tuning rows kv_ss_hot and fmax_ff_cold, adc_dc rows kv and fmax at every corner on the extracted core, ring_core row kv; make crossings (doc/results)
    * - 2
      - Linearity fails with ff transistors hot, worst at 1.62 V: fitted HD2 -39.0 dBc and HD3 -42.2 dBc. The rail-side pair device had 35 mV of drain room and the fold sinks ran at their knee.
      - high
      - Sinks of twice the width, a fold node 60 mV lower, and pair devices of L 1 um (W 400 um) whose drain conductance no longer turns the moving level of va into second order.
-     - adc_dc rows hd2_fit and hd3_fit at every corner, hd2_fit_low_supply and hd3_fit_low_supply at ff_hot with 1.62 V; make tone-corners (doc/results)
+     - adc_dc rows hd2_fit and hd3_fit at every corner, adc_tuning rows hd2_fit_low_supply and hd3_fit_low_supply at ff_hot with 1.62 V; make tone-corners (doc/results)
    * - 3
      - Systematic offset of 4.4 to 6.5 mV from the 200 ohm source on the 30 kOhm divider, with vref fed from an ideal source in every bench.
      - medium
@@ -142,7 +142,7 @@ The change of the stage load from a MIM to a gate, the wider restorer pull-downs
      - At ff, 1.62 V, 125 C with low passives, ring A at 110.7 MHz had a shortest restored low phase of 4.03 ns. The ring itself gave 0.59 ns of the 0.90 ns between its high and low phases and the restorer 0.16 ns. Two of five mismatch samples then shortened it to 3.91 and 3.99 ns, and each lost 6 edges in 100 clocks against a limit of 2.
      - high
      - The restorer's output PMOS and its copy on outq were lengthened from 0.3 to 0.8 um, which delays the rising output further. At 0.5 um the reviewer's schematic decks gave 4.12 and 4.21 ns and no lost edge for the same samples, but the extracted core still lost up to 9 edges in three of four samples.
-     - adc_dc rows shortest_phase at every corner and count_error_mismatch (four samples at ff_hot with 1.62 V); make mismatch and make crossings (doc/results)
+     - adc_dc row shortest_phase at every corner and adc_counts row count_error_mismatch (four samples at ff_hot with 1.62 V); make mismatch and make crossings (doc/results)
    * - 2
      - The ring node no longer holds the plan's 0.6 to 1.0 V with under 15 % rise. It runs 0.543 to 0.703 V at ff, 125 C (29 % rise) and up to 1.056 V at ss, -40 C with low passives. At ff, 1.98 V, 125 C with high passives the lowest node is 22 mV (about 4.6 sigma of mismatch) above the restorer's floor.
      - low

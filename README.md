@@ -108,9 +108,9 @@ Four planted faults, each a patch under tests/cases/faults that signoff applies 
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| degeneration_length | Rd typed 17.1 um long in place of 7.1 um | ring_core row kv (core_dc) |
+| degeneration_length | Rd typed 17.1 um long in place of 7.1 um | ring_core row kv_ss_cold (core_dc at ss_cold) |
 | phase_stub_mirror | the layout script shorts ring B's phase stubs to ring A's | ring_core LVS |
-| ring_b_mirror_width | ring B's mirror input device typed 16 um wide in place of 32 um | ringadc row sndr (adc_model) |
+| ring_b_mirror_width | ring B's mirror input device typed 16 um wide in place of 32 um | ringadc row sndr_ss_cold (adc_model at ss_cold) |
 | first_integrator_sign | the first integrator's middle part adds the difference's sign as one bit in place of its extension | ringadc row decimator_bench |
 
 ## Layout of the repository
