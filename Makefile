@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/ringadc.toml
 BUILD := build
 
-.PHONY: all tables rtl test signoff tone crossings mismatch tone-corners layout plots check clean model model-sweeps decimator-bench flow
+.PHONY: all tables rtl test signoff tone crossings mismatch tone-corners tone-dynamics layout plots check clean model model-sweeps decimator-bench flow
 
 all: rtl
 
@@ -60,6 +60,10 @@ mismatch:
 # CORNERS=ss_cold runs one of the two
 tone-corners:
 	CORNERS="$(CORNERS)" TABLE="$(TABLE)" $(PYTHON) tools/tone_corners.py
+
+# the tone at a second frequency on the whole converter, and the front end with the drawn core alone at both
+tone-dynamics:
+	CIRCUITS="$(CIRCUITS)" TONES="$(TONES)" CORNER="$(CORNER)" JOBS="$(JOBS)" TABLE="$(TABLE)" $(PYTHON) tools/tone_dynamics.py
 
 # behavioural model, one run; PARAMS=FILE reads a fitted parameter file, and any variable below overrides it
 # lists take commas (CURVE_A=55e6,150e6,0,0,0); CLOCKS=N writes per-clock counts, WORDS=0 skips the decimated record

@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from adc_dc_post import CLOCKS, FIRST_CLOCK, counts, frequencies
+from adc_dc_post import CLOCKS, FIRST_CLOCK, counts, frequencies, sampler
 from ringadc import converter
 from ringadc.records import read_wrdata, setting
 
@@ -17,9 +17,9 @@ def main():
     for level in LEVELS:
         record = read_wrdata(folder / f"adc_counts_{level}")
         span = converter.window(record, "v(xdut.clk_int)", vdd, FIRST_CLOCK, CLOCKS)
-        points[float(level)] = frequencies(record, vdd, span, level) | counts(record, vdd, span)
+        points[float(level)] = frequencies(record, vdd, span, level) | counts(record, vdd, span) | sampler(record, vdd, span)
     tuning = converter.tuning_figures(points)
-    for name, value in ({"fmax_mhz": tuning["fmax_mhz"], "fmin_mhz": tuning["fmin_mhz"]} | converter.count_figures(points)).items():
+    for name, value in ({"fmax_mhz": tuning["fmax_mhz"], "fmin_mhz": tuning["fmin_mhz"]} | converter.count_figures(points) | converter.sampler_figures(points)).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -37,6 +37,15 @@ def counts(record, vdd, span):
     return point
 
 
+def sampler(record, vdd, span):
+    edges = [converter.ring_edge_times(record, ring, vdd, span) for ring in converter.RINGS]
+    return {
+        "rise": max(rise for rise, _ in edges),
+        "fall": max(fall for _, fall in edges),
+        "latest": converter.fdc_latest_change(record, vdd, span),
+    }
+
+
 def main():
     folder = Path(setting("SIGNOFF_DIR"))
     vdd = float(setting("SIGNOFF_VDD"))
@@ -45,12 +54,12 @@ def main():
         record = read_wrdata(folder / f"adc_dc_{level}")
         span = converter.window(record, "v(xdut.clk_int)", vdd, FIRST_CLOCK, CLOCKS)
         ring_nodes(record, span, level)
-        point = frequencies(record, vdd, span, level) | counts(record, vdd, span)
+        point = frequencies(record, vdd, span, level) | counts(record, vdd, span) | sampler(record, vdd, span)
         # vin and vref deliver power at their sources, ahead of their series resistors
         supplies = {"i(vvdd)": vdd, "i(vvin)": "v(vin_source)", "i(vvref)": "v(vref_source)"}
         point["power"] = converter.mean_power(record, supplies, span.start, span.stop)
         points[float(level)] = point
-    for name, value in converter.dc_figures(points).items():
+    for name, value in (converter.dc_figures(points) | converter.sampler_figures(points)).items():
         print(f"{name} = {value:.6g}")
 
 

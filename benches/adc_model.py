@@ -16,6 +16,10 @@ OUTPUT_RATE = model.CLOCK / model.RATIO
 TONE = 200e3
 DBFS = -1.0
 
+# adc_tone's record on transistors: 64 words after four to settle, the tone in bin 3
+TONE_RECORD_WORDS = 64
+TONE_RECORD_HZ = 3 * OUTPUT_RATE / TONE_RECORD_WORDS
+
 # word per hertz of fa - fb: the sinc-squared gain of 625 times ten FDC edges a ring period, per clock of 4 ns
 WORD_PER_HZ = model.RATIO ** 2 * 2 * model.TAPS / model.CLOCK
 # the architecture's planned Kv of each ring at tt, which makes the nominal gain 9250 word/V. gain_error_pct
@@ -43,6 +47,8 @@ def main():
 
     result, _ = model.tone_sndr(fit.parameters, folder / "model", words=WORDS, band=BAND, dbfs=DBFS, tone_hz=TONE, seed=seed)
 
+    record_sndr, record_hd3 = model.quiet_tone(fit.parameters, folder / "model", TONE_RECORD_WORDS, TONE_RECORD_HZ, band=BAND, dbfs=DBFS)
+
     gain, offset = gain_offset(fit.curves["a"], fit.curves["b"])
 
     for ring in ("a", "b"):
@@ -54,6 +60,8 @@ def main():
     print(f"gain_word_per_v = {gain:.1f}")
     print(f"offset_mv = {offset * 1e3:.3f}")
     print(f"gain_error_pct = {(gain / NOMINAL_GAIN - 1) * 100:.3f}")
+    print(f"tone_record_hd3_dbc = {record_hd3:.2f}")
+    print(f"tone_record_sndr_db = {record_sndr:.3f}")
     print(f"hd3_dbc = {result.hd3_dbc:.2f}")
     print(f"sndr_db = {result.sndr_db:.3f}")
 

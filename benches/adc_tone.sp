@@ -26,8 +26,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.clk_int) v(fdc_a0) v(fdc_a1) v(fdc_a2) v(fdc_a3) v(fdc_a4) v(fdc_b0) v(fdc_b1) v(fdc_b2) v(fdc_b3) v(fdc_b4)
++ v(xdut.tap_a0) v(xdut.tap_a1) v(xdut.tap_a2) v(xdut.tap_a3) v(xdut.tap_a4)
++ v(xdut.tap_b0) v(xdut.tap_b1) v(xdut.tap_b2) v(xdut.tap_b3) v(xdut.tap_b4)
 * 1715 clocks are read: 100 to settle, 64 words of 25, and a few to flush the decimator
 tran 200p 6.885u
 wrdata adc_tone v(xdut.clk_int) v(fdc_a0) v(fdc_a1) v(fdc_a2) v(fdc_a3) v(fdc_a4) v(fdc_b0) v(fdc_b1) v(fdc_b2) v(fdc_b3) v(fdc_b4)
++ v(xdut.tap_a0) v(xdut.tap_a1) v(xdut.tap_a2) v(xdut.tap_a3) v(xdut.tap_a4)
++ v(xdut.tap_b0) v(xdut.tap_b1) v(xdut.tap_b2) v(xdut.tap_b3) v(xdut.tap_b4)
 .endc
 .end

@@ -26,7 +26,7 @@ ren en_source en 1k
 xcore vdd 0 pdiode_a pdiode_b pcas en tap_a0 tap_a1 tap_a2 tap_a3 tap_a4 tap_b0 tap_b1 tap_b2 tap_b3 tap_b4 ring_core
 
 * front end and tap loads
-.include core_surround.spice
+.include core_surround_held.spice
 
 .control
 set num_threads=1

@@ -22,13 +22,13 @@ xgm vdd 0 va vb vref nbias ncas pbias pdiode_a pdiode_b transconductor
 
 * ring sources, copied from ring_core with their wire loads
 * the rings are replaced by sources at the ring node level, so their currents can be read
-xpa1 source_a1 pdiode_a vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=17.2 ps=25.7
+xpa1 source_a1 pdiode_a vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=17.2 ps=25.7
 xca1 ring_a pcas source_a1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2
-xpa2 source_a2 pdiode_a vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=17.2 ps=25.7
+xpa2 source_a2 pdiode_a vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=17.2 ps=25.7
 xca2 ring_a pcas source_a2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2
-xpb1 source_b1 pdiode_b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=17.2 ps=25.7
+xpb1 source_b1 pdiode_b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=17.2 ps=25.7
 xcb1 ring_b pcas source_b1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2
-xpb2 source_b2 pdiode_b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=17.2 ps=25.7
+xpb2 source_b2 pdiode_b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=17.2 ps=25.7
 xcb2 ring_b pcas source_b2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2
 cw_source_a1 source_a1 0 1f
 cw_source_a2 source_a2 0 1f

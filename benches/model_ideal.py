@@ -18,16 +18,14 @@ DBFS = -1.0
 TONE = 200e3
 CLOCKS = 1 << 17
 
-# a noise-free quantizer's error depends on where each ring starts, so the figure pools four starts.
-# one start alone reads within about 0.5 dB of the pool, and the pool lands about 1 dB above the closed
-# form because the error of a slowly swept ring is not white.
-PHASES = [(0.0, 0.25), (0.13, 0.71), (0.37, 0.06), (0.58, 0.92)]
+# one start alone reads within about 0.5 dB of the pool of four, and the pool lands about 1 dB above the
+# closed form because the error of a slowly swept ring is not white.
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or Path(__file__).resolve().parent.parent / "build" / "model_ideal")
     results = {band: [] for band in BANDS}
-    for phase_a, phase_b in PHASES:
+    for phase_a, phase_b in model.START_PHASES:
         parameters = model.Parameters(phase_a=phase_a, phase_b=phase_b)
         for band, result in zip(BANDS, model.count_sndr(parameters, folder, CLOCKS, BANDS, dbfs=DBFS, tone_hz=TONE, clock_hz=CLOCK)):
             results[band].append(result)

@@ -20,7 +20,12 @@ CASCODE = (8, 0.15, 2)
 LATCH = (0.42, 0.15, 1)
 OUTPUT_P = (0.42, 0.8, 1)
 OUTPUT_N = (3, 0.15, 1)
-SOURCE = (32, 2, 4)
+DELAY_CAP = (0.7, 1, 1)
+BUFFER_IN_P = (0.84, 0.15, 1)
+BUFFER_IN_N = (0.42, 0.15, 1)
+BUFFER_OUT_P = (2, 0.15, 1)
+BUFFER_OUT_N = (1, 0.15, 1)
+SOURCE = (32, 0.5, 4)
 SOURCE_CASCODE = (16, 0.5, 2)
 ENABLE_P = (0.84, 0.15, 1)
 ENABLE_N = (0.42, 0.15, 1)
@@ -29,7 +34,8 @@ ENABLE_N = (0.42, 0.15, 1)
 # Stages sit in the order 0 4 1 3 2 along x with every other column mirrored, so that every phase track
 # spans about one column pitch. The shorter tracks are then padded to the longest.
 LEFT = 1.4
-LANE_IN, LANE_OUT, LANE_SUPPLY, LANE_OUTQ, LANE_OUTB = 0.45, 0.45, 1.065, 2.065, 3.6
+LANE_IN, LANE_MID, LANE_SUPPLY, LANE_OUTQ, LANE_OUTB = 0.45, 0.45, 1.065, 2.065, 3.6
+BUFFER_X, LANE_OUT = 3.1, 3.2
 LANE_TAPB = LEFT + max(PULL_DOWN[0] / PULL_DOWN[2], OUTPUT_N[0] / OUTPUT_N[2]) + 0.335
 LANE_TAP = LANE_TAPB + 0.815
 STRAP = 2.75
@@ -320,9 +326,9 @@ def column(lib, enable):
     box(cell, "lvtn", LEFT - 0.6, lvt_bottom - 0.18, pull_t.x1 + 0.6, pull_b.y1 + 0.18)
     lane(cell, LANE_SUPPLY, supply_high, pull_b.gate_y(2))
 
-    # output nmos with its load copy
+    # skewed nmos with its load copy
     output_n = Mos(cell, LEFT, y + 0.205 + GAP, (OUTPUT_N[0] * 2, OUTPUT_N[1], 2),
-                   ["vss", "outq", "vss", "outb", "out"], "n", "lr", tall={1: 0.6})
+                   ["vss", "outq", "vss", "outb", "mid"], "n", "lr", tall={1: 0.6})
     bridge(cell, output_n, 0, y)
     for index in (0, 1):
         mcon(cell, STRAP, output_n.sd_y(index))
@@ -333,17 +339,17 @@ def column(lib, enable):
     mcon(cell, output_n.pad["r"], output_n.gate_y(1))
     box(cell, "met1", LANE_OUTB - 0.13, output_n.gate_y(1) - 0.13, output_n.pad["r"] + 0.13, output_n.gate_y(1) + 0.13)
     via1(cell, LANE_OUTB, output_n.gate_y(1))
-    output_n.extend(cell, 2, LANE_OUT)
-    stack(cell, LANE_OUT, output_n.sd_y(2))
+    output_n.extend(cell, 2, LANE_MID)
+    stack(cell, LANE_MID, output_n.sd_y(2))
     where["taps"] = load_taps + taps
 
-    # vdd well: output pmos with its load copy, then the latch with its heads
+    # vdd well: skewed pmos with its load copy, then the latch with its heads
     well_bottom = output_n.y1 + 0.34
     latch_x = 2.4
     size = (OUTPUT_P[0] * 2, OUTPUT_P[1], 2)
-    output_p = Mos(cell, latch_x, well_bottom + 0.2, size, ["out", "outb", "vdd", "outq", "vdd"], "p", "rl", tall={1: 0.6})
-    output_p.extend(cell, 0, LANE_OUT)
-    stack(cell, LANE_OUT, output_p.sd_y(0))
+    output_p = Mos(cell, latch_x, well_bottom + 0.2, size, ["mid", "outb", "vdd", "outq", "vdd"], "p", "rl", tall={1: 0.6})
+    output_p.extend(cell, 0, LANE_MID)
+    stack(cell, LANE_MID, output_p.sd_y(0))
     output_p.pad_out(cell, 0, "r", LANE_OUTB)
     stack(cell, LANE_OUTB, output_p.gate_y(0))
     stack(cell, LANE_OUTQ, output_p.gate_y(1))
@@ -376,12 +382,45 @@ def column(lib, enable):
     vdd_high = y
     tap(cell, "n", 0, PITCH, y)
     bridge(cell, bar_side, 2, y)
-    well_top = y + 0.205 + 0.18
+
+    # delay cap and tap buffer
+    # drawn above the latch, because rows below it lengthened the ring phase lanes and slowed the rings by 2 %.
+    # the buffer halves face each other across the well edge with their drains.
+    delay_cap = Mos(cell, LEFT, y + 0.205 + GAP, DELAY_CAP, ["vdd", "mid", "vdd"], "p", "l")
+    bridge(cell, delay_cap, 0, y)
+    delay_cap.pad_out(cell, 0, "l", LANE_MID)
+    stack(cell, LANE_MID, delay_cap.gate_y(0))
+    y = delay_cap.y1 + GAP + 0.205
+    vdd_buffer = y
+    tap(cell, "n", 0, PITCH, y)
+    bridge(cell, delay_cap, 1, y)
+    buffer_in_p = Mos(cell, LEFT, y + 0.205 + GAP, BUFFER_IN_P, ["vdd", "mid", "midb"], "p", "l")
+    buffer_out_p = Mos(cell, BUFFER_X, y + 0.205 + GAP, BUFFER_OUT_P, ["vdd", "midb", "out"], "p", "l")
+    for device in (buffer_in_p, buffer_out_p):
+        bridge(cell, device, 0, y)
+    well_top = max(buffer_in_p.y1, buffer_out_p.y1) + 0.2
     box(cell, "nwell", 0, well_bottom, PITCH, well_top)
-    box(cell, "met1", 0.87, vdd_low, 1.13, vdd_high)
+    box(cell, "met1", 0.87, vdd_low, 1.13, vdd_buffer)
     where["vdd_well"] = (well_bottom, well_top)
-    where["vdd"] = (vdd_low, vdd_high)
-    top = well_top + 0.3
+    where["vdd"] = (vdd_low, vdd_high, vdd_buffer)
+
+    buffer_in_n = Mos(cell, LEFT, well_top + 0.34, BUFFER_IN_N, ["midb", "mid", "vss"], "n", "l")
+    buffer_out_n = Mos(cell, BUFFER_X, well_top + 0.34, BUFFER_OUT_N, ["out", "midb", "vss"], "n", "l")
+    gap = (max(buffer_in_p.y1, buffer_out_p.y1) + well_top + 0.34) / 2
+    for low, high in ((buffer_in_p, buffer_in_n), (buffer_out_p, buffer_out_n)):
+        box(cell, "li", low.x0, low.sd_y(1), low.x0 + min(low.finger, high.finger), high.sd_y(0))
+        pad = low.pad["l"]
+        box(cell, "li", pad - 0.165, low.gate_y(0), pad + 0.165, high.gate_y(0))
+    buffer_in_p.pad_out(cell, 0, "l", LANE_MID)
+    stack(cell, LANE_MID, buffer_in_p.gate_y(0))
+    box(cell, "li", buffer_in_p.x0, gap - 0.085, buffer_out_p.pad["l"], gap + 0.085)
+    stack(cell, LANE_OUT, gap)
+    y = max(buffer_in_n.y1, buffer_out_n.y1) + GAP + 0.205
+    where["taps"].append(y)
+    tap(cell, "p", 0, PITCH, y)
+    for device in (buffer_in_n, buffer_out_n):
+        bridge(cell, device, 1, y)
+    top = y + 0.205 + 0.3
 
     # lanes
     lane(cell, LANE_IN, 0, stage_n.gate_y(0))
@@ -389,7 +428,8 @@ def column(lib, enable):
     lane(cell, LANE_TAPB, complement_p.sd_y(1), bar_side.gate_y(1))
     lane(cell, LANE_OUTB, pull_t.sd_y(2), bar_side.gate_y(0))
     lane(cell, LANE_OUTQ, pull_b.sd_y(2), bar_side.sd_y(0))
-    lane(cell, LANE_OUT, output_n.sd_y(2), top)
+    lane(cell, LANE_MID, output_n.sd_y(2), buffer_in_p.gate_y(0))
+    lane(cell, LANE_OUT, gap, top)
     where["top"] = top
     return cell, where
 
@@ -584,10 +624,11 @@ def sources(top, supply_rails):
     finger = SOURCE_CASCODE[0] / SOURCE_CASCODE[2]
     assert SOURCE_CASCODE[2] == 2
     cascode_height = 4 * SOURCE_CASCODE[1] + 5 * SD
-    pcas = []
+    pcas, reach = [], height / 2
     for ring in "ab":
         low, high = sorted(supply_rails[ring])
         y0 = (low + high) / 2 - cascode_height / 2
+        reach = max(reach, abs(y0), abs(y0 + cascode_height))
         cascode = Mos(top, CASCODE_LEFT, y0, (finger * 4, SOURCE_CASCODE[1], 4),
                       [f"ring_{ring}", "pcas", f"source_{ring}1", "pcas", f"ring_{ring}", "pcas", f"source_{ring}2", "pcas", f"ring_{ring}"],
                       "p", "llll")
@@ -612,8 +653,9 @@ def sources(top, supply_rails):
     label(top, "pcas", "met2", CASCODE_LEFT - 0.335, 0)
 
     # vdd well with its taps, tied to the vdd strap
+    # the taps clear the cascodes too, which reach past a mirror of short gates
     left, right = CASCODE_LEFT - 1.0, mirror.x1 + 2.0
-    top_tap, bottom_tap = height / 2 + GAP + 0.205, -height / 2 - GAP - 0.205
+    top_tap, bottom_tap = reach + GAP + 0.205, -reach - GAP - 0.205
     for y in (top_tap, bottom_tap):
         tap(top, "n", left + 0.3, right - 0.3, y)
     box(top, "tap", right - 0.71, bottom_tap, right - 0.3, top_tap)

@@ -24,6 +24,9 @@ module ringadc_model;
 
   // rings: tuning curve in x = vin - 0.8 V (Hz, Hz/V, ...), taps and phase in cycles
   real curve[2][COEFFICIENTS];
+  // time constant (s) through which each ring's frequency follows its curve, in x as the curve
+  real lag[2][COEFFICIENTS];
+  real held[2];
   real rise[2][TAPS];
   real high[2][TAPS];
   real phase[2];
@@ -57,6 +60,28 @@ module ringadc_model;
     for (int k = COEFFICIENTS - 1; k >= 0; k--) frequency = frequency * x + curve[ring][k];
   endfunction
 
+  function automatic real time_constant(int ring, real x);
+    time_constant = 0.0;
+    for (int k = COEFFICIENTS - 1; k >= 0; k--) time_constant = time_constant * x + lag[ring][k];
+    if (time_constant < 0.0) time_constant = 0.0;
+  endfunction
+
+  // mean frequency over one clock of a ring that relaxes from held toward its curve at x, which moves held
+  // to where the ring ends the clock. x is taken as constant over the clock, so the step is exact.
+  function automatic real lagged(int ring, real x);
+    real target, tau, decay;
+    target = frequency(ring, x);
+    tau = time_constant(ring, x);
+    if (tau <= 0.0) begin
+      lagged = target;
+      held[ring] = target;
+    end else begin
+      decay = $exp(-period / tau);
+      lagged = target + (held[ring] - target) * tau / period * (1.0 - decay);
+      held[ring] = target + (held[ring] - target) * decay;
+    end
+  endfunction
+
   function automatic real wrap(real cycles);
     wrap = cycles - $floor(cycles);
   endfunction
@@ -82,8 +107,8 @@ module ringadc_model;
     x = dc + amplitude * $sin(2.0 * PI * tone_hz * clock_index * period) - REFERENCE;
     difference_noise = difference_rms * normal();
     common_noise = common_rms * normal();
-    phase[A] = wrap(phase[A] + period * rectify(frequency(A, x) + difference_noise / 2.0 + common_scale[A] * common_noise));
-    phase[B] = wrap(phase[B] + period * rectify(frequency(B, x) - difference_noise / 2.0 + common_scale[B] * common_noise));
+    phase[A] = wrap(phase[A] + period * rectify(lagged(A, x) + difference_noise / 2.0 + common_scale[A] * common_noise));
+    phase[B] = wrap(phase[B] + period * rectify(lagged(B, x) - difference_noise / 2.0 + common_scale[B] * common_noise));
 
     // FDC: sampling flip-flop, delayed copy, XOR
     for (int ring = A; ring <= B; ring++) begin
@@ -131,6 +156,7 @@ module ringadc_model;
       high[B][k] = 0.5;
     end
     curve = '{'{55.0e6, 150.0e6, 0.0, 0.0, 0.0}, '{55.0e6, -150.0e6, 0.0, 0.0, 0.0}};
+    lag = '{'{0.0, 0.0, 0.0, 0.0, 0.0}, '{0.0, 0.0, 0.0, 0.0, 0.0}};
     phase = '{0.0, 0.25};
     common_scale = '{1.0, 1.0};
 
@@ -146,6 +172,7 @@ module ringadc_model;
       phase[ring] = wrap(setting({"phase_", name}, phase[ring]));
       common_scale[ring] = setting({"common_scale_", name}, common_scale[ring]);
       for (int k = 0; k < COEFFICIENTS; k++) curve[ring][k] = setting($sformatf("curve_%s%0d", name, k), curve[ring][k]);
+      for (int k = 0; k < COEFFICIENTS; k++) lag[ring][k] = setting($sformatf("lag_%s%0d", name, k), lag[ring][k]);
       for (int k = 0; k < TAPS; k++) begin
         rise[ring][k] = wrap(setting($sformatf("rise_%s%0d", name, k), rise[ring][k]));
         high[ring][k] = setting($sformatf("high_%s%0d", name, k), high[ring][k]);
@@ -174,8 +201,10 @@ module ringadc_model;
       $fatal(1);
     end
 
-    // the FDC starts from the taps at the initial phase, so its first count is zero
+    // the FDC starts from the taps at the initial phase, so its first count is zero, and each ring
+    // starts settled on its curve at the first input
     for (int ring = A; ring <= B; ring++) begin
+      held[ring] = frequency(ring, dc - REFERENCE);
       first[ring] = taps(ring);
       second[ring] = first[ring];
     end

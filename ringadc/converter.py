@@ -56,6 +56,29 @@ def ring_shortest_phase(record, ring, vdd, span, tap="v(xdut.tap_{ring}{tap})"):
                for index in range(TAPS))
 
 
+def ring_edge_times(record, ring, vdd, span, tap="v(xdut.tap_{ring}{tap})"):
+    """Longest 10 to 90 % rise and fall (s) of the ring's restored taps over the window."""
+    times = [counting.edge_times(record["time"], record[tap.format(ring=ring, tap=index)], 0.1 * vdd, 0.9 * vdd, span.start, span.stop)
+             for index in range(TAPS)]
+    return max(rise for rise, _ in times), max(fall for _, fall in times)
+
+
+def fdc_latest_change(record, vdd, span, clock="v(xdut.clk_int)", fdc="v(fdc_{ring}{tap})"):
+    """Latest crossing of vdd / 2 by any FDC output after the rising clock edge before it (s), over the window.
+
+    Every output must change inside the window.
+    """
+    latest = []
+    for ring in RINGS:
+        for index in range(TAPS):
+            name = fdc.format(ring=ring, tap=index)
+            delay = counting.latest_change(record["time"], record[clock], record[name], vdd / 2, span.start, span.stop)
+            if delay is None:
+                raise counting.MeasureError(f"{name} does not change inside the window")
+            latest.append(delay)
+    return max(latest)
+
+
 def mean_power(record, supplies, start, stop):
     """Mean power delivered by the named sources over (start, stop].
 
@@ -185,3 +208,12 @@ def dc_figures(points):
     phase (s) and power (W). Ring A must rise with the input and ring B fall.
     """
     return curve_figures(points) | count_figures(points) | {"power_mw": max(series(points, "power")) * 1e3}
+
+
+def sampler_figures(points):
+    """Worst tap edges and latest FDC change over the inputs, from rise, fall and latest (s) at each input."""
+    return {
+        "tap_rise_ns": max(series(points, "rise")) * 1e9,
+        "tap_fall_ns": max(series(points, "fall")) * 1e9,
+        "fdc_latest_ns": max(series(points, "latest")) * 1e9,
+    }

@@ -115,3 +115,54 @@ def first_full_swing(time, value, low, high, start):
     if reached.size == 0:
         raise MeasureError("the waveform makes no rail-to-rail transition after the start")
     return float(time[reached[0]])
+
+
+def edge_times(time, value, low, high, start, stop):
+    """Longest rising and longest falling transition between low and high, over the edges whose middle lies inside (start, stop].
+
+    Each edge is bounded by the middle crossings before and after it, so an edge that stops short of
+    either level fails instead of borrowing a crossing from its neighbour.
+    """
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not low < high:
+        raise MeasureError("the low level of an edge must lie under the high level")
+    middle = (low + high) / 2
+    rising, falling = crossings(time, value, middle, +1), crossings(time, value, middle, -1)
+    middles = np.concatenate((rising, falling))
+    directions = np.concatenate((np.ones(rising.size), -np.ones(falling.size)))
+    order = np.argsort(middles)
+    middles, directions = middles[order], directions[order]
+    bounds = np.concatenate(([time[0]], middles, [time[-1]]))
+    worst = {+1: None, -1: None}
+    for index, (instant, direction) in enumerate(zip(middles, directions)):
+        if not start < instant <= stop:
+            continue
+        first, last = (low, high) if direction > 0 else (high, low)
+        leaving = crossings(time, value, first, direction)
+        leaving = leaving[(leaving >= bounds[index]) & (leaving <= instant)]
+        reaching = crossings(time, value, last, direction)
+        reaching = reaching[(reaching >= instant) & (reaching <= bounds[index + 2])]
+        if leaving.size == 0 or reaching.size == 0:
+            raise MeasureError(f"the edge at {instant * 1e9:.3f} ns does not run from {first:g} to {last:g} V")
+        length = float(reaching[0] - leaving[-1])
+        worst[direction] = length if worst[direction] is None else max(worst[direction], length)
+    if worst[+1] is None or worst[-1] is None:
+        raise MeasureError("the window holds no rising or no falling edge")
+    return worst[+1], worst[-1]
+
+
+def latest_change(time, clock, value, level, start, stop):
+    """Largest delay from a rising clock crossing of level to a crossing of level by value, over the changes inside (start, stop].
+
+    Each change is taken from the last rising clock crossing before it. None is returned when the
+    value does not change inside the window.
+    """
+    edges = crossings(time, clock, level, +1)
+    changes = crossings(time, value, level)
+    changes = changes[(changes > start) & (changes <= stop)]
+    if changes.size == 0:
+        return None
+    which = np.searchsorted(edges, changes) - 1
+    if np.any(which < 0):
+        raise MeasureError("an output changes before the first rising clock edge")
+    return float(np.max(changes - edges[which]))

@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # five inputs set the degree-4 curve that the model carries
 LEVELS = tuple(round(0.6 + 0.1 * step, 2) for step in range(5))
 DEGREE = 4
+# span over which the lag's curve is sampled for the model's polynomial (V either side of the reference)
+LAG_SPAN = 0.2
 RING_SOURCE_GATES = ("pdiode_a", "pdiode_b", "pcas")
 FRONT_END = ("xgm", "xbias", "xdivider_in", "xdivider_ref")
 NOISE_OUTPUTS = ("a", "b", "difference")
@@ -96,6 +98,79 @@ def _phase_after(edge, reference, period):
 def _circular_mean(phases):
     angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(phases))))
     return float((angle / (2 * np.pi)) % 1.0)
+
+
+def step_delays(record, ring, vdd, start, step_time, stop, shift, tap="v(tap_{ring}{tap})"):
+    """Each tap edge's delay (s) after an input step at step_time, against the ring jumping to its new frequency at once.
+
+    Every tap's rising and every tap's falling edges before the step set that edge train's frequency and phase,
+    and shift (Hz) is the static curve's change over the step. A train with no edge after the step gives no
+    delay, because the slowest ring's period can exceed the window. Returns the times after the step and the delays.
+    """
+    time = record["time"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise FitError(f"ring {ring}: the record ends at {time[-1] * 1e9:.3f} ns, before the step's window ends at {stop * 1e9:.3f} ns")
+    after, delays = [], []
+    for index in range(TAPS):
+        wave = record[tap.format(ring=ring, tap=index)]
+        for direction in (+1, -1):
+            edges = counting.crossings(time, wave, vdd / 2, direction)
+            before = edges[(edges > start) & (edges <= step_time)]
+            later = edges[(edges > step_time) & (edges <= stop)]
+            if before.size < 3:
+                raise FitError(f"ring {ring} tap {index}: fewer than three edges of one direction before the input step")
+            period, first = np.polyfit(np.arange(before.size), before, 1)
+            frequency = 1 / period
+            new = frequency + shift
+            if not (frequency > 0 and new > 0):
+                raise FitError(f"ring {ring}: no positive frequency either side of the input step")
+            cycles = (step_time - first) / period
+            predicted = step_time + (np.arange(before.size, before.size + later.size) - cycles) / new
+            after.append(later - step_time)
+            delays.append((later - predicted) * new / shift)
+    after, delays = np.concatenate(after), np.concatenate(delays)
+    if after.size < MIN_STEP_EDGES:
+        raise FitError(f"ring {ring}: {after.size} tap edges after the input step, {MIN_STEP_EDGES} are needed")
+    return after, delays
+
+
+def step_lag(after, delays):
+    """The ring's lag (s): the delay at which its edges settle after a step, each delay scaled to a whole step.
+
+    The front end, the mirror and the ring node make a response of several poles, which the edges show as a
+    dead time followed by one pole: a delay of t for t up to the dead time d, then d + tau (1 - exp(-(t - d) / tau)).
+    Least squares over a grid of d and tau gives d + tau, the response's whole delay, which a single pole of that
+    time constant shares at low frequencies.
+    """
+    after, delays = np.asarray(after, float), np.asarray(delays, float)
+    if after.size < 3 or not (np.all(np.isfinite(after)) and np.all(np.isfinite(delays))):
+        raise FitError("the step gives too few finite delays for a lag")
+    dead = np.linspace(0.0, 0.8 * np.max(after), 41)
+    tau = np.geomspace(1e-10, 1e-6, 161)
+    best_dead, best_tau, column = _grid_fit(after, delays, dead, tau)
+    # a fast ring can settle as a dead time alone, so only the longest time constant fails
+    if column == tau.size - 1:
+        raise FitError(f"the step's delays give a time constant beyond {tau.max():g} s")
+
+    # the coarse grid moves the lag by up to half a nanosecond between like circuits, which the curvature of
+    # the lag against the input turns into decibels of third harmonic, so the fit is refined around its best
+    dead_step, tau_ratio = dead[1] - dead[0], tau[1] / tau[0]
+    for _ in range(3):
+        dead = np.clip(np.linspace(best_dead - dead_step, best_dead + dead_step, 21), 0.0, None)
+        tau = np.geomspace(best_tau / tau_ratio, best_tau * tau_ratio, 21)
+        best_dead, best_tau, _ = _grid_fit(after, delays, dead, tau)
+        dead_step, tau_ratio = dead_step / 10, tau_ratio ** 0.1
+    return float(best_dead + best_tau)
+
+
+def _grid_fit(after, delays, dead, tau):
+    """Dead time and time constant of least squared error on a grid, and the time constant's index."""
+    dead, tau = dead[:, None, None], tau[None, :, None]
+    late = np.clip(after - dead, 0.0, None)
+    shape = np.where(after < dead, after, dead + tau * -np.expm1(-late / tau))
+    error = np.sum((shape - delays) ** 2, axis=2)
+    row, column = np.unravel_index(np.argmin(error), error.shape)
+    return float(dead[row, 0, 0]), float(tau[0, column, 0]), int(column)
 
 
 def curves(levels, frequencies):
@@ -230,9 +305,11 @@ def noise_terms(reports, sources, slope_a, slope_b, band):
     }
 
 
-def parameters(fitted, timing, noise=None):
-    """Model parameters from the fitted curves, the mid-input tap timing of each ring and the noise terms."""
+def parameters(fitted, timing, noise=None, lags=None):
+    """Model parameters from the fitted curves, the mid-input tap timing of each ring, the noise terms and the lags."""
     values = {f"curve_{ring}": fitted[ring] for ring in RINGS}
+    if lags:
+        values.update({f"lag_{ring}": lags[ring] for ring in RINGS})
     for ring in RINGS:
         values[f"rise_{ring}"] = timing[ring].rise
         values[f"high_{ring}"] = timing[ring].high
@@ -252,12 +329,19 @@ class Fit:
     timing: dict
     noise: dict
     parameters: model.Parameters
+    taus: dict = dataclasses.field(default_factory=dict)
+    lags: dict = dataclasses.field(default_factory=dict)
 
 
 TEMPLATE = ROOT / "benches/adc_fit.sp"
 STEP = 200e-12
 WINDOW_START = 60e-9
 MIDDLE = 0.8
+# the lag step: 20 mV moves each ring by 3.5 to 4.5 MHz at tt. The 50 ns after it hold over twice the longest
+# lag and about one period of the slowest ring, so most of its ten edge trains give an edge
+STEP_SIZE = 0.02
+SETTLE = 50e-9
+MIN_STEP_EDGES = 6
 
 
 def stop_time(level):
@@ -278,7 +362,7 @@ def run_fit(folder, header, netlist, vdd, band, band_low, with_noise=True, level
     folder.mkdir(parents=True, exist_ok=True)
     text = deck(TEMPLATE, {
         "HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "LEVELS": " ".join(level_name(level) for level in levels),
-        "STEP": f"{STEP * 1e12:g}p", "STOPS": " ".join(f"{stop_time(level):g}" for level in levels), "NOISE": int(with_noise), "BAND_LOW": f"{band_low:g}", "BAND": f"{band:g}"})
+        "STEP": f"{STEP * 1e12:g}p", "STEP_SIZE": f"{STEP_SIZE:g}", "SETTLE": f"{SETTLE:g}", "STOPS": " ".join(f"{stop_time(level):g}" for level in levels), "NOISE": int(with_noise), "BAND_LOW": f"{band_low:g}", "BAND": f"{band:g}"})
     (folder / "adc_fit.sp").write_text(text)
     simulate(folder, "adc_fit.sp")
 
@@ -294,12 +378,44 @@ def run_fit(folder, header, netlist, vdd, band, band_low, with_noise=True, level
     if set(timing) != set(RINGS):
         raise FitError(f"the levels hold no point at {MIDDLE} V for the tap timing")
     fitted, residual = curves(levels, frequencies)
+    taus, lags = lag_fit(folder, vdd, levels, fitted)
 
     noise = {}
     if with_noise:
         reports = {name: read_noise(folder / f"noise_{name}.raw") for name in NOISE_OUTPUTS}
         noise = noise_terms(reports, ring_source_devices(netlist), fitted["a"][1], fitted["b"][1], band - band_low)
-    return Fit(tuple(levels), frequencies, fitted, residual, timing, noise, parameters(fitted, timing, noise))
+    return Fit(tuple(levels), frequencies, fitted, residual, timing, noise, parameters(fitted, timing, noise, lags), taus, lags)
+
+
+def lag_fit(folder, vdd, levels, fitted):
+    """Each ring's lag after the step at each input, and the model's polynomial in x for it.
+
+    The five lags scatter by about half a nanosecond between like runs, and a quartic through them turned that
+    into 1.5 to 3 dB of the model's tone. The lag is set by the mirror diode and the ring node, whose
+    impedances fall as the ring current rises, so it is fitted as k0 + k1 / f(x) with f the ring's fitted
+    curve (least squares), and that curve is sampled over the span for the model's fourth-degree polynomial.
+    """
+    middles = np.array([level + STEP_SIZE / 2 - REFERENCE for level in levels])
+    taus = {ring: [] for ring in RINGS}
+    for level in levels:
+        record = records.read_wrdata(Path(folder) / f"fit_{level_name(level)}")
+        stop = stop_time(level)
+        for ring in RINGS:
+            shift = float(np.diff(np.polynomial.polynomial.polyval([level - REFERENCE, level + STEP_SIZE - REFERENCE], fitted[ring]))[0])
+            taus[ring].append(step_lag(*step_delays(record, ring, vdd, WINDOW_START, stop, stop + SETTLE, shift)))
+    lags = {ring: inverse_lag(middles, taus[ring], fitted[ring]) for ring in RINGS}
+    return taus, lags
+
+
+def inverse_lag(inputs, lags, curve):
+    """Coefficients in x (lowest first, degree 4) of k0 + k1 / f(x) fitted to the lags (s) at the inputs (V from the reference)."""
+    span = np.linspace(-LAG_SPAN, LAG_SPAN, 41)
+    frequencies = np.polynomial.polynomial.polyval(np.concatenate([inputs, span]), curve)
+    if not np.all(frequencies > 0):
+        raise FitError("the fitted curve is not positive over the span, so it gives no lag")
+    design = np.stack([np.ones(len(inputs)), 1 / frequencies[:len(inputs)]], axis=1)
+    (k0, k1), *_ = np.linalg.lstsq(design, np.asarray(lags, float), rcond=None)
+    return [float(value) for value in np.polynomial.polynomial.polyfit(span, k0 + k1 / frequencies[len(inputs):], DEGREE)]
 
 
 # ngspice stops a transient on these and still runs the rest of the control block, wrdata included

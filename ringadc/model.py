@@ -25,6 +25,10 @@ RATIO = 25
 SETTLING_WORDS = 4
 IDEAL_RISE = [0.0, 0.4, 0.8, 0.2, 0.6]
 
+# a noise-free record's quantization error depends on where each ring starts, so noise-free figures pool
+# these starts of ring A and ring B (cycles)
+START_PHASES = [(0.0, 0.25), (0.13, 0.71), (0.37, 0.06), (0.58, 0.92)]
+
 
 class ModelError(RuntimeError):
     """The model could not be built or run, or gave no usable output."""
@@ -40,6 +44,10 @@ class Parameters:
     one-sided densities of white frequency noise (Hz^2/Hz): difference_noise is that of fa - fb, applied
     half to each ring in antiphase, and common_noise is one shared term that moves ring A by common_scale_a
     times it and ring B by common_scale_b times it.
+
+    lag_a and lag_b hold each ring's time constant (s) against x, lowest power first, through which that ring's
+    frequency follows its curve. It is read where the input is now and taken as zero where the polynomial
+    falls below zero. The default of zero keeps the model static.
     """
 
     curve_a: list = dataclasses.field(default_factory=lambda: [55e6, 150e6, 0.0, 0.0, 0.0])
@@ -54,13 +62,16 @@ class Parameters:
     common_noise: float = 0.0
     common_scale_a: float = 1.0
     common_scale_b: float = 1.0
+    lag_a: list = dataclasses.field(default_factory=lambda: [0.0] * COEFFICIENTS)
+    lag_b: list = dataclasses.field(default_factory=lambda: [0.0] * COEFFICIENTS)
 
     def __post_init__(self):
         for ring in RINGS:
-            curve = _numbers(getattr(self, f"curve_{ring}"), f"curve_{ring}")
-            if not 1 <= len(curve) <= COEFFICIENTS:
-                raise ModelError(f"curve_{ring} needs 1 to {COEFFICIENTS} coefficients, {len(curve)} given")
-            setattr(self, f"curve_{ring}", curve + [0.0] * (COEFFICIENTS - len(curve)))
+            for name in (f"curve_{ring}", f"lag_{ring}"):
+                values = _numbers(getattr(self, name), name)
+                if not 1 <= len(values) <= COEFFICIENTS:
+                    raise ModelError(f"{name} needs 1 to {COEFFICIENTS} coefficients, {len(values)} given")
+                setattr(self, name, values + [0.0] * (COEFFICIENTS - len(values)))
             for name in (f"rise_{ring}", f"high_{ring}"):
                 values = _numbers(getattr(self, name), name)
                 if len(values) != TAPS:
@@ -153,7 +164,7 @@ def plusargs(parameters, stimulus):
     for ring in RINGS:
         arguments[f"phase_{ring}"] = getattr(parameters, f"phase_{ring}")
         arguments[f"common_scale_{ring}"] = getattr(parameters, f"common_scale_{ring}")
-        for name in ("curve", "rise", "high"):
+        for name in ("curve", "lag", "rise", "high"):
             for index, value in enumerate(getattr(parameters, f"{name}_{ring}")):
                 arguments[f"{name}_{ring}{index}"] = value
     return [f"+{name}={value!r}" for name, value in arguments.items()] + [f"+seed={stimulus.seed}"]
@@ -264,6 +275,21 @@ def count_sndr(parameters, folder, clocks, bands, dbfs=-1.0, tone_hz=200e3, cloc
     output = run(parameters, folder, clocks=clocks, stimulus=stimulus)
     difference = output.counts_a - output.counts_b
     return [spectrum.sndr(difference, clock_hz, band, tone_bin=tone_bin, halfwidth=1, dc_bins=1) for band in bands]
+
+
+def quiet_tone(parameters, folder, words, tone_hz, band=2.5e6, dbfs=-1.0, clock_hz=CLOCK, phases=START_PHASES):
+    """SNDR and HD3 (dB, dBc) of the decimated tone with the noise terms off, pooled over the rings' start phases.
+
+    A transient of the transistors carries no device noise, so this is the figure to set beside one.
+    """
+    quiet = dataclasses.replace(parameters, difference_noise=0.0, common_noise=0.0)
+    results = []
+    for phase_a, phase_b in phases:
+        start = dataclasses.replace(quiet, phase_a=phase_a, phase_b=phase_b)
+        results.append(tone_sndr(start, folder, words=words, band=band, dbfs=dbfs, tone_hz=tone_hz, clock_hz=clock_hz)[0])
+    hd3 = sum(result.signal_power * 10 ** (result.hd3_dbc / 10) for result in results)
+    signal = sum(result.signal_power for result in results)
+    return pooled_sndr(results), 10 * math.log10(hd3 / signal) if hd3 > 0 else float("-inf")
 
 
 def pooled_sndr(results):

@@ -6,15 +6,15 @@ xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 
 * ring a sources
 * two copies of the transconductor diode give a mirror gain of 2
-xpa1 source_a1 pdiode_a vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=17.2 ps=25.7 $ matches the diode device
+xpa1 source_a1 pdiode_a vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=17.2 ps=25.7 $ matches the diode device
 xca1 ring_a pcas source_a1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2 $ matches the diode cascode
-xpa2 source_a2 pdiode_a vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=17.2 ps=25.7 $ matches the diode device
+xpa2 source_a2 pdiode_a vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=17.2 ps=25.7 $ matches the diode device
 xca2 ring_a pcas source_a2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2 $ matches the diode cascode
 
 * ring b sources
-xpb1 source_b1 pdiode_b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=17.2 ps=25.7 $ matches the diode device
+xpb1 source_b1 pdiode_b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=17.2 ps=25.7 $ matches the diode device
 xcb1 ring_b pcas source_b1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2 $ matches the diode cascode
-xpb2 source_b2 pdiode_b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=17.2 ps=25.7 $ matches the diode device
+xpb2 source_b2 pdiode_b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=17.2 ps=25.7 $ matches the diode device
 xcb2 ring_b pcas source_b2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.2 $ matches the diode cascode
 
 * rings
@@ -76,14 +76,23 @@ xhead_b head_b tapb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 xlatch_t outb outq head_t vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as the head
 xlatch_b outq outb head_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same as the head
 
-* output inverter
-* the trip point is set low because the falling output waits for the slower latch pull-up
-xop out outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak side of the skew, long to delay the rising edge as much as the latch and the ring delay the falling one at 125 C
-xon out outb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong side of the skew
+* skewed inverter onto the delay node
+* the phases are balanced here by delay, on a node that only the buffer reads. the trip point is set low
+* because the falling output waits for the slower latch pull-up
+xop mid outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak side of the skew, long to delay the rising edge as much as the latch and the ring delay the falling one
+xon mid outb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong side of the skew
+xdelay vdd mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ gate cap, inverted up to the buffer trip point at every corner, sized between the fast ring's phase balance at ff_hot and at 1.62 v with mismatch
+
+* tap buffer
+* a slow tap edge at the sampler let the tspc pair resolve late, so the tap is driven sharp both ways
+xbuffer_in_p midb mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice the nmos
+xbuffer_in_n midb mid vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, light load on the delay node
+xbuffer_out_p out midb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nmos
+xbuffer_out_n out midb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ with the pmos, 10 to 90 % under 0.4 ns into the sampler pin and its route at ss_cold (half this pair read 0.38 ns)
 
 * gate load copy on outq
-* the copy has no channel path, so it loads outq like the output inverter loads outb without its crowbar current
-xqp vdd outq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of the output pmos
-xqn vss outq vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the output nmos
+* the copy has no channel path, so it loads outq like the skewed inverter loads outb without its crowbar current
+xqp vdd outq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of the skewed pmos
+xqn vss outq vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of the skewed nmos
 
 .ends ring_core_restorer

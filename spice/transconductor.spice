@@ -43,9 +43,9 @@ xc_a pdiode_a ncas fold_a vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8
 xc_b pdiode_b ncas fold_b vss sky130_fd_pr__nfet_01v8 w=30 l=1 nf=2 ad=4.35 as=8.7 pd=0.58 ps=31.16
 
 * mirror input side
-xp1_a mirror_a pdiode_a vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74 $ p1, shared size with the ring sources
+xp1_a mirror_a pdiode_a vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74 $ p1, shared size with the ring sources; short, because these five gates set the ring current's slowest pole at a few ua
 xp2_a pdiode_a pcas mirror_a vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16 $ p2
-xp1_b mirror_b pdiode_b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74
+xp1_b mirror_b pdiode_b vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74
 xp2_b pdiode_b pcas mirror_b vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
 
 * local p2 gate, same stack as in bias_mirror
@@ -98,7 +98,7 @@ xr_nfold fold_bias nfold vss sky130_fd_pr__res_high_po_0p35 l=2 $ short link to 
 
 * reference cascode drain at the mid-scale pdiode voltage
 * at 1.62 v the fold cascodes sit near their knee, so the reference cascode must see the same drain voltage or the sinks drift apart with vdd
-xp_shift shift_gate shift_low vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16 $ half of p1 at 5 ua, so shift_low sits at the mid-scale pdiode voltage
+xp_shift shift_gate shift_low vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16 $ half of p1 at 5 ua, so shift_low sits at the mid-scale pdiode voltage
 xn_shift_diode shift_gate shift_gate shift_low vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
 xn_shift_sink shift_low nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58 $ half the bias input unit
 xn_shift fold_bias shift_gate fold_shift vss sky130_fd_pr__nfet_01v8_lvt w=25 l=1 nf=2 ad=3.63 as=7.25 pd=0.58 ps=26.16 $ follower at the diode density for 12.5 ua

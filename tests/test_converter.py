@@ -183,3 +183,73 @@ def test_fit_refuses_garbled_inputs():
 def test_tone_is_minus_1_dbfs_of_0p2_volt():
     assert converter.REFERENCE == 0.8
     assert converter.TONE_AMPLITUDE == pytest.approx(0.17825, abs=1e-5)
+
+
+def sampler_points(rises, falls, latest):
+    return {level: dict(rise=rise, fall=fall, latest=late) for level, rise, fall, late in zip(INPUTS, rises, falls, latest)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sampler_figures_take_the_worst_input(reverse):
+    rises = [0.2e-9, 0.3e-9, 1.5e-9, 0.25e-9, 0.2e-9]
+    falls = [0.18e-9, 0.2e-9, 0.19e-9, 0.21e-9, 0.25e-9]
+    latest = [0.9e-9, 1.0e-9, 1.57e-9, 1.1e-9, 0.8e-9]
+    if reverse:
+        rises, falls, latest = rises[::-1], falls[::-1], latest[::-1]
+    figures = converter.sampler_figures(sampler_points(rises, falls, latest))
+    assert figures == {"tap_rise_ns": pytest.approx(1.5), "tap_fall_ns": pytest.approx(0.25), "fdc_latest_ns": pytest.approx(1.57)}
+
+
+@pytest.mark.parametrize("name", ["rise", "fall", "latest"])
+def test_sampler_figures_refuse_a_garbled_point(name):
+    points = sampler_points([0.2e-9] * 5, [0.2e-9] * 5, [1e-9] * 5)
+    points[0.7][name] = float("nan")
+    with pytest.raises(MeasureError, match=name):
+        converter.sampler_figures(points)
+    del points[0.7][name]
+    with pytest.raises(MeasureError, match=name):
+        converter.sampler_figures(points)
+
+
+def ramp_record(slow_tap, late_output, stop=80e-9, step=2e-12, vdd=1.8):
+    """Taps at 50 MHz with 0.5 ns ramps, one tap rising over 2 ns; FDC outputs that change 0.8 ns after every
+    third rising clock edge, one of them 1.3 ns after."""
+    time = np.arange(0, stop, step)
+    record = {"time": time}
+    clock_phase = ((time - 1e-9) / 4e-9) % 1.0
+    record["v(xdut.clk_int)"] = np.where((clock_phase < 0.5) & (time >= 1e-9), vdd, 0.0)
+    for ring in converter.RINGS:
+        for index in range(converter.TAPS):
+            name = f"{ring}{index}"
+            rise = 2e-9 if name == slow_tap else 0.5e-9
+            phase = (time - 2e-9 * index) % 20e-9
+            up = np.clip(phase / rise, 0, 1)
+            down = np.clip((phase - 10e-9) / 0.5e-9, 0, 1)
+            record[f"v(xdut.tap_{name})"] = vdd * (up - down)
+            delay = 1.3e-9 if name == late_output else 0.8e-9
+            toggles = ((time - 1e-9 - delay) // 12e-9) % 2
+            record[f"v(fdc_{name})"] = np.where(time >= 1e-9 + delay, vdd * toggles, 0.0)
+    return record
+
+
+@pytest.mark.parametrize("slow_tap, late_output", [("a2", "b4"), ("b0", "a1")])
+def test_ring_edges_and_latest_change_known_answer(slow_tap, late_output):
+    record = ramp_record(slow_tap, late_output)
+    span = converter.window(record, "v(xdut.clk_int)", 1.8, 2, 15)
+    slow_ring = slow_tap[0]
+    for ring in converter.RINGS:
+        rise, fall = converter.ring_edge_times(record, ring, 1.8, span)
+        assert rise == pytest.approx(1.6e-9 if ring == slow_ring else 0.4e-9, abs=1e-11)
+        assert fall == pytest.approx(0.4e-9, abs=1e-11)
+    assert converter.fdc_latest_change(record, 1.8, span) == pytest.approx(1.3e-9, abs=1e-11)
+
+
+def test_latest_change_needs_every_output():
+    record = ramp_record("a0", "a0")
+    span = converter.window(record, "v(xdut.clk_int)", 1.8, 2, 15)
+    record["v(fdc_b3)"] = np.zeros_like(record["time"])
+    with pytest.raises(MeasureError, match="fdc_b3"):
+        converter.fdc_latest_change(record, 1.8, span)
+    del record["v(fdc_b3)"]
+    with pytest.raises(KeyError):
+        converter.fdc_latest_change(record, 1.8, span)

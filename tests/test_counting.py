@@ -136,3 +136,88 @@ def test_first_full_swing_ignores_half_swing():
     value = 0.9 + 0.5 * np.sin(2 * np.pi * 50e6 * time)
     with pytest.raises(counting.MeasureError):
         counting.first_full_swing(time, value, 0.18, 1.62, 0.0)
+
+
+def trapezoid(edges, stop=100e-9, step=5e-12, high=1.8):
+    """Linear ramps: edges holds (start, ramp length, direction) in time order, from a low start."""
+    time = np.arange(0, stop, step)
+    value = np.zeros_like(time)
+    level = 0.0
+    for start, length, direction in edges:
+        target = high if direction > 0 else 0.0
+        ramp = np.clip((time - start) / length, 0, 1)
+        value = np.where(time >= start, level + (target - level) * ramp, value)
+        level = target
+    return time, value
+
+
+def test_edge_times_known_answer():
+    # 10 to 90 % is 0.8 of a full linear ramp
+    time, value = trapezoid([(10e-9, 1e-9, +1), (20e-9, 0.25e-9, -1), (30e-9, 1e-9, +1), (40e-9, 0.25e-9, -1)])
+    rise, fall = counting.edge_times(time, value, 0.18, 1.62, 0, 100e-9)
+    assert rise == pytest.approx(0.8e-9, abs=1e-11)
+    assert fall == pytest.approx(0.2e-9, abs=1e-11)
+    rise, fall = counting.edge_times(time, 1.8 - value, 0.18, 1.62, 0, 100e-9)
+    assert rise == pytest.approx(0.2e-9, abs=1e-11)
+    assert fall == pytest.approx(0.8e-9, abs=1e-11)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_edge_times_take_the_slowest_edge(slow_first):
+    lengths = (2e-9, 0.5e-9) if slow_first else (0.5e-9, 2e-9)
+    time, value = trapezoid([(10e-9, lengths[0], +1), (20e-9, 0.3e-9, -1), (30e-9, lengths[1], +1), (40e-9, 0.3e-9, -1)])
+    rise, fall = counting.edge_times(time, value, 0.18, 1.62, 0, 100e-9)
+    assert rise == pytest.approx(1.6e-9, abs=1e-11)
+    assert fall == pytest.approx(0.24e-9, abs=1e-11)
+
+
+def test_edge_times_only_inside_the_window():
+    time, value = trapezoid([(10e-9, 2e-9, +1), (20e-9, 0.3e-9, -1), (30e-9, 0.5e-9, +1), (40e-9, 0.3e-9, -1)])
+    rise, _ = counting.edge_times(time, value, 0.18, 1.62, 15e-9, 100e-9)
+    assert rise == pytest.approx(0.4e-9, abs=1e-11)
+
+
+def test_edge_short_of_the_rail_fails():
+    time, value = trapezoid([(10e-9, 1e-9, +1), (20e-9, 0.3e-9, -1), (30e-9, 1e-9, +1), (40e-9, 0.3e-9, -1)])
+    runt = np.where((time > 29e-9) & (time < 45e-9), np.minimum(value, 1.2), value)
+    with pytest.raises(counting.MeasureError, match="does not run"):
+        counting.edge_times(time, runt, 0.18, 1.62, 0, 100e-9)
+
+
+def test_edge_times_need_both_directions():
+    time, value = trapezoid([(10e-9, 1e-9, +1)])
+    with pytest.raises(counting.MeasureError, match="no rising or no falling"):
+        counting.edge_times(time, value, 0.18, 1.62, 0, 100e-9)
+    with pytest.raises(counting.MeasureError, match="under the high level"):
+        counting.edge_times(time, value, 1.62, 0.18, 0, 100e-9)
+
+
+def clocked_output(delays, period=4e-9, first=2e-9, stop=60e-9):
+    """A clock and an output that toggles after the clock edges named in delays (edge number: delay)."""
+    time, clock = square(1 / period, stop=stop, step=1e-12, delay=first)
+    edges = []
+    for number, delay in sorted(delays.items()):
+        direction = +1 if len(edges) % 2 == 0 else -1
+        edges.append((first + number * period + delay, 50e-12, direction))
+    _, output = trapezoid(edges, stop=stop, step=1e-12)
+    return time, clock, output
+
+
+@pytest.mark.parametrize("order", [(0.6e-9, 1.4e-9), (1.4e-9, 0.6e-9)])
+def test_latest_change_known_answer(order):
+    time, clock, output = clocked_output({2: order[0], 5: order[1], 8: 0.9e-9})
+    latest = counting.latest_change(time, clock, output, 0.9, 0, 60e-9)
+    assert latest == pytest.approx(1.425e-9, abs=3e-12)
+
+
+def test_latest_change_counts_from_the_edge_before():
+    # a change 3.6 ns after one edge is 3.6 ns late, not -0.4 ns early against the next
+    time, clock, output = clocked_output({2: 0.5e-9, 5: 3.6e-9})
+    assert counting.latest_change(time, clock, output, 0.9, 0, 60e-9) == pytest.approx(3.625e-9, abs=3e-12)
+
+
+def test_latest_change_without_change_or_clock():
+    time, clock, output = clocked_output({2: 0.5e-9, 5: 1.0e-9})
+    assert counting.latest_change(time, clock, np.zeros_like(time), 0.9, 0, 60e-9) is None
+    with pytest.raises(counting.MeasureError, match="before the first rising clock edge"):
+        counting.latest_change(time, np.zeros_like(time), output, 0.9, 0, 60e-9)

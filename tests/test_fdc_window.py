@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import fdc_window_post as window
+from benches import fdc_sweep
+from benches import fdc_window as window
 from ringadc.counting import MeasureError
 from ringadc.records import RecordError
 
@@ -32,7 +33,7 @@ def clock_edge(index):
 
 def record(rise_delay, fall_delay, glitch=None):
     """Clock and ten outputs, each toggling at every third clock from its own start, rising after
-    rise_delay and falling after fall_delay. glitch = (start, peak, end) lifts fdc_b4 at clock 20."""
+    rise_delay and falling after fall_delay. glitch = (start, peak, end) lifts fdc9 at clock 20."""
     time = np.arange(0.0, clock_edge(CLOCKS) + 1e-9, 2e-12)
     clock_steps = [(0.0, 0.0)]
     for index in range(CLOCKS + 1):
@@ -47,9 +48,9 @@ def record(rise_delay, fall_delay, glitch=None):
     if glitch is not None:
         start, peak, end = glitch
         base = clock_edge(20)
-        output = columns["v(fdc_b4)"]
+        output = columns["v(fdc9)"]
         assert output[np.searchsorted(time, base)] == 0.0
-        columns["v(fdc_b4)"] = output + np.interp(time, [base + start, base + peak, base + end], [0.0, 0.6 * VDD, 0.0],
+        columns["v(fdc9)"] = output + np.interp(time, [base + start, base + peak, base + end], [0.0, 0.6 * VDD, 0.0],
                                                   left=0.0, right=0.0)
     return columns
 
@@ -96,14 +97,14 @@ def test_quiet_outputs_fail(tmp_path):
 
 def test_output_between_rails_at_an_edge_fails(tmp_path):
     columns = record(0.40e-9, 0.55e-9)
-    columns["v(fdc_a2)"] = np.full_like(columns["time"], VDD / 2)
+    columns["v(fdc2)"] = np.full_like(columns["time"], VDD / 2)
     with pytest.raises(MeasureError, match="stands at"):
         window.measure(write(columns, tmp_path / "fdc_window"), VDD)
 
 
 def test_missing_vector_fails(tmp_path):
     columns = record(0.40e-9, 0.55e-9)
-    del columns["v(fdc_b3)"]
+    del columns["v(fdc8)"]
     with pytest.raises(RecordError, match="no vector"):
         window.measure(write(columns, tmp_path / "fdc_window"), VDD)
 
@@ -112,3 +113,62 @@ def test_missing_vector_fails(tmp_path):
 def test_bad_record_fails(name):
     with pytest.raises(RecordError):
         window.measure(CASES / name, VDD)
+
+
+def test_late_span_takes_the_widest_late_offsets():
+    def edge(offset, own, slice_index=0):
+        return fdc_sweep.Edge("high", slice_index, own, True, 0.0, offset, (0.0, 0.0), VDD, own=own)
+
+    found = {0: [window.Change(True, 0.3e-9, 2.1e-9, np.nan, 4), window.Change(False, 0.3e-9, 0.5e-9, np.nan, 7),
+                 window.Change(True, 0.3e-9, 1.5e-9, np.nan, 9), window.Change(True, 0.3e-9, 0.6e-9, np.nan, 12)]}
+    edges = [edge(-14e-12, 4), edge(-13e-12, 6), edge(-11e-12, 8), edge(-10e-12, 12)]
+    # edges at -14 and -11 ps change late (the second in the clock after its own), the others by 0.6 ns
+    assert window.late_span([edges], [found]) == pytest.approx(3e-12, abs=1e-16)
+    assert window.late_span([list(reversed(edges))], [found]) == pytest.approx(3e-12, abs=1e-16)
+    assert window.late_span([edges[1:2]], [found]) == 0.0
+
+
+def test_change_unresolved_at_the_next_edge_runs_on(tmp_path):
+    columns = record(0.40e-9, 0.55e-9)
+    time = columns["time"]
+    base = clock_edge(19)
+    # fdc9 is low here. it rises to 0.4 vdd, holds there over the next edge, and goes high 4.4 to 4.6 ns
+    # after this edge, before its own rise at clock 21
+    assert columns["v(fdc9)"][np.searchsorted(time, base)] == 0.0
+    lifted = np.interp(time, [base + 0.3e-9, base + 0.4e-9, base + 4.4e-9, base + 4.6e-9], [0.0, 0.4 * VDD, 0.4 * VDD, VDD],
+                       left=0.0, right=VDD)
+    columns["v(fdc9)"] = np.maximum(columns["v(fdc9)"], np.where(time < clock_edge(23), lifted, 0.0))
+    (_, latest, _), _ = window.measure(write(columns, tmp_path / "fdc_window"), VDD)
+    assert latest == pytest.approx(4.4e-9 + 0.2e-9 / 6, abs=3e-12)
+
+
+def bench_environment(monkeypatch, tmp_path):
+    for name, value in (("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", str(VDD)), ("SIGNOFF_HEADER", "header.spice"),
+                        ("SIGNOFF_NETLIST", "cells.spice"), ("SIGNOFF_PROCESS", "tt"), ("SIGNOFF_TEMP", "27")):
+        monkeypatch.setenv(name, value)
+
+
+def sweep_result(gap, reads):
+    edges = [fdc_sweep.Edge(group, 0, 4, rising, 0.0, offset, reads if offset == 0.0 else (VDD, 0.0), VDD, own=4)
+             for group in ("low", "high") for rising in (True, False) for offset in (-1e-12, 0.0)]
+    regions = {(edge.group, edge.rising): (edge, edge) for edge in edges}
+    return lambda *args, **keywords: ([("search0", record(0.40e-9, 0.55e-9), edges)], regions, gap)
+
+
+def test_bench_prints_both_benches_figures(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(fdc_sweep, "sweep", sweep_result(0.3e-12, (0.5 * VDD, 0.0)))
+    window.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert printed["aperture_misses"] == "4" and printed["aperture_offsets"] == "8"
+    assert printed["fdc_delay_max_ns"] == "0.5500" and printed["fdc_runs"] == "1"
+    assert printed["flip_rising_ps"] == "0.00"
+
+
+def test_gap_without_a_miss_fails_after_the_window(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(fdc_sweep, "sweep", sweep_result(0.3e-12, (VDD, 0.0)))
+    with pytest.raises(MeasureError, match="gap of 0.30 ps"):
+        window.main()
+    out = capsys.readouterr().out
+    assert "fdc_delay_max_ns" in out and "aperture_misses" not in out

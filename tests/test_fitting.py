@@ -247,3 +247,108 @@ def test_log_failures_names_each_stop():
     assert failures[1] == "tran simulation(s) aborted"
     assert fitting.log_failures("Error: unknown subckt: xcore\n") == ["Error: unknown subckt: xcore"]
     assert fitting.log_failures((CASES / "finished_tran.log").read_text()) == []
+
+
+# lag after the input step
+
+def stepped_record(start, shift, tau, step_time, stop, ring="a", step=10e-12, dead=0.0):
+    time = np.arange(0, stop + step / 2, step)
+    after = np.clip(time - step_time, 0, None)
+    late = np.clip(after - dead, 0, None)
+    behind = np.where(after < dead, after, dead - tau * np.expm1(-late / tau))
+    phase = start * time + shift * (after - behind)
+    record = {"time": time}
+    for index, (rise, high) in enumerate(zip([0.0, 0.4, 0.8, 0.2, 0.6], [0.5, 0.5, 0.45, 0.5, 0.55])):
+        record[f"v(tap_{ring}{index})"] = np.where(np.mod(phase - rise, 1.0) < high, VDD, 0.0)
+    return record
+
+
+@pytest.mark.parametrize("start, shift, tau, dead", [(22e6, 3e6, 18e-9, 0.0), (97e6, -3e6, 6e-9, 0.0), (60e6, 4e6, 6e-9, 10e-9), (30e6, -4e6, 12e-9, 8e-9)])
+def test_step_lag_known_answer(start, shift, tau, dead):
+    record = stepped_record(start, shift, tau, 250e-9, 300e-9, dead=dead)
+    after, delays = fitting.step_delays(record, "a", VDD, 60e-9, 250e-9, 300e-9, shift)
+    assert fitting.step_lag(after, delays) == pytest.approx(dead + tau, rel=0.04)
+    # a step read with the wrong sign of its shift gives no lag
+    with pytest.raises(fitting.FitError):
+        fitting.step_lag(*fitting.step_delays(record, "a", VDD, 60e-9, 250e-9, 300e-9, -shift))
+
+
+def test_step_lag_of_a_pure_dead_time():
+    after = np.linspace(0.5e-9, 50e-9, 60)
+    assert fitting.step_lag(after, np.minimum(after, 8.4e-9)) == pytest.approx(8.4e-9, rel=0.08)
+    # a delay that keeps growing has no lag inside the grid
+    with pytest.raises(fitting.FitError):
+        fitting.step_lag(after, after)
+
+
+def test_step_lag_refuses_short_record_and_empty_delays():
+    record = stepped_record(60e6, 3e6, 10e-9, 250e-9, 280e-9)
+    with pytest.raises(fitting.FitError, match="ends at"):
+        fitting.step_delays(record, "a", VDD, 60e-9, 250e-9, 300e-9, 3e6)
+    with pytest.raises(fitting.FitError):
+        fitting.step_lag([], [])
+    with pytest.raises(fitting.FitError):
+        fitting.step_lag([1e-9, 2e-9, float("nan")], [0.1e-9, 0.2e-9, 0.3e-9])
+
+
+def test_parameters_carry_lags():
+    timing = {ring: fitting.RingTiming(50e6, [0.0, 0.4, 0.8, 0.2, 0.6], [0.5] * 5) for ring in "ab"}
+    curves = {"a": [60e6, 180e6, 0, 0, 0], "b": [60e6, -180e6, 0, 0, 0]}
+    lags = {"a": [10e-9, -20e-9, 30e-9, 0, 0], "b": [11e-9, 20e-9, 30e-9, 0, 0]}
+    made = fitting.parameters(curves, timing, lags=lags)
+    assert made.lag_a == pytest.approx(lags["a"]) and made.lag_b == pytest.approx(lags["b"])
+    assert fitting.parameters(curves, timing).lag_a == pytest.approx([0.0] * 5)
+
+
+def test_fit_deck_takes_every_placeholder(tmp_path):
+    values = {name: "1" for name in ("HEADER", "NETLIST", "ROOT", "LEVELS", "STEP", "STEP_SIZE", "SETTLE", "STOPS", "NOISE", "BAND_LOW", "BAND")}
+    text = fitting.deck(fitting.TEMPLATE, values)
+    assert "@vstep[pulse]" in text
+    with pytest.raises(fitting.FitError, match="SETTLE"):
+        fitting.deck(fitting.TEMPLATE, {name: value for name, value in values.items() if name != "SETTLE"})
+
+
+def test_lag_fit_recovers_each_rings_lag(tmp_path):
+    curves = {"a": [60e6, 180e6, 0, 0, 0], "b": [62e6, -170e6, 0, 0, 0]}
+    lag = {ring: (lambda x, ring=ring: 4e-9 + 0.5 / np.polynomial.polynomial.polyval(x, curves[ring])) for ring in "ab"}
+    for level in fitting.LEVELS:
+        stop = fitting.stop_time(level)
+        columns = {}
+        for ring in "ab":
+            x = level - 0.8
+            start = np.polynomial.polynomial.polyval(x, curves[ring])
+            shift = np.polynomial.polynomial.polyval(x + fitting.STEP_SIZE, curves[ring]) - start
+            record = stepped_record(start, shift, lag[ring](x + fitting.STEP_SIZE / 2), stop, stop + fitting.SETTLE, ring=ring, step=20e-12)
+            columns |= {name: values for name, values in record.items()}
+        names = [name for name in columns if name != "time"]
+        table = np.column_stack([columns["time"]] + [columns[name] for name in names])
+        np.savetxt(tmp_path / f"fit_{fitting.level_name(level)}", table, header=" ".join(["time"] + names), comments="", fmt="%.6g")
+    taus, lags = fitting.lag_fit(tmp_path, VDD, fitting.LEVELS, curves)
+    for ring in "ab":
+        expected = [lag[ring](level + fitting.STEP_SIZE / 2 - 0.8) for level in fitting.LEVELS]
+        assert taus[ring] == pytest.approx(expected, rel=0.05)
+        for x in (-0.15, 0.0, 0.15):
+            assert np.polynomial.polynomial.polyval(x, lags[ring]) == pytest.approx(lag[ring](x), rel=0.05)
+
+
+def test_inverse_lag_known_answer_and_smoothing():
+    curve = [60e6, 180e6, 0, 0, 0]
+    inputs = np.array([-0.19, -0.09, 0.01, 0.11, 0.21])
+    exact = 3e-9 + 0.6 / np.polynomial.polynomial.polyval(inputs, curve)
+    lags = fitting.inverse_lag(inputs, exact, curve)
+    assert np.polynomial.polynomial.polyval(inputs, lags) == pytest.approx(exact, rel=0.03)
+    # half a nanosecond of scatter moves the lag's curvature far less than a quartic through the points would
+    scattered = exact + np.array([0, 0.5e-9, -0.5e-9, 0.5e-9, 0])
+    smooth = fitting.inverse_lag(inputs, scattered, curve)
+    assert np.polynomial.polynomial.polyval(0.01, smooth) == pytest.approx(exact[2], abs=0.3e-9)
+    with pytest.raises(fitting.FitError):
+        fitting.inverse_lag(inputs, exact, [10e6, 180e6, 0, 0, 0])
+
+
+def test_step_lag_of_a_ring_slower_than_the_window():
+    record = stepped_record(19e6, 3.5e6, 12e-9, 250e-9, 300e-9, dead=6e-9)
+    after, delays = fitting.step_delays(record, "a", VDD, 60e-9, 250e-9, 290e-9, 3.5e6)
+    assert fitting.MIN_STEP_EDGES <= after.size < 10
+    assert fitting.step_lag(after, delays) == pytest.approx(18e-9, rel=0.05)
+    with pytest.raises(fitting.FitError, match="after the input step"):
+        fitting.step_delays(record, "a", VDD, 60e-9, 250e-9, 262e-9, 3.5e6)

@@ -152,3 +152,46 @@ def test_gain_offset_known_answer():
 def test_gain_offset_without_a_crossing_fails():
     with pytest.raises(counting.MeasureError):
         adc_model_bench().gain_offset([120e6, 150e6, 0, 0, 0], [55e6, -150e6, 0, 0, 0])
+
+
+def fundamental(values, tone_bin, harmonic=1):
+    spectrum_ = np.fft.rfft(values - np.mean(values))
+    return spectrum_[harmonic * tone_bin] * 2 / values.size
+
+
+def lag_tone(tmp_path, parameters, clocks=1 << 14, tone_bin=33):
+    stimulus = model.Stimulus(amplitude=model.amplitude(-1), tone_hz=tone_bin * model.CLOCK / clocks)
+    output = model.run(parameters, tmp_path, clocks=clocks, stimulus=stimulus)
+    return (output.counts_a - output.counts_b).astype(float), stimulus
+
+
+def test_constant_lag_is_a_first_order_pole(tmp_path):
+    static, stimulus = lag_tone(tmp_path, model.Parameters())
+    tau = 1 / (2 * np.pi * stimulus.tone_hz)
+    lagged, _ = lag_tone(tmp_path, dataclasses.replace(model.Parameters(), lag_a=[tau], lag_b=[tau]))
+    ratio = fundamental(lagged, 33) / fundamental(static, 33)
+    assert 20 * np.log10(abs(ratio)) == pytest.approx(-3.01, abs=0.2)
+    assert np.degrees(np.angle(ratio)) == pytest.approx(-45, abs=3)
+
+
+def test_lag_that_follows_the_input_gives_a_third_harmonic(tmp_path):
+    # tau = c x^2 on both rings leaves A minus B an error of -2 Kv c x^2 dx/dt, whose third harmonic is
+    # c A^2 w / 4 of the fundamental, here 0.01
+    omega = 2 * np.pi * 33 * model.CLOCK / (1 << 14)
+    c = 0.04 / (model.amplitude(-1) ** 2 * omega)
+    lagged, _ = lag_tone(tmp_path, dataclasses.replace(model.Parameters(), lag_a=[0, 0, c], lag_b=[0, 0, c]))
+    ratio = abs(fundamental(lagged, 33, 3) / fundamental(lagged, 33))
+    assert 20 * np.log10(ratio) == pytest.approx(-40, abs=1)
+
+
+def test_lag_leaves_dc_counts_and_clamps_below_zero(tmp_path):
+    static = model.dc_difference(model.Parameters(), tmp_path, 0.9, clocks=400)
+    lagged = model.dc_difference(dataclasses.replace(model.Parameters(), lag_a=[50e-9], lag_b=[50e-9]), tmp_path, 0.9, clocks=400)
+    negative = model.dc_difference(dataclasses.replace(model.Parameters(), lag_a=[-50e-9], lag_b=[-50e-9]), tmp_path, 0.9, clocks=400)
+    assert abs(lagged - static) <= 1 and negative == static
+
+
+@pytest.mark.parametrize("lag", [[1e-9] * 6, [], ["fast"]])
+def test_bad_lag_fails(lag):
+    with pytest.raises(model.ModelError):
+        model.Parameters(lag_a=lag)

@@ -148,11 +148,20 @@ def test_mismatch_without_nominal_says_so(tmp_path):
 
 
 def test_tone_corner_rows(tmp_path):
-    run_folder(tmp_path / "ss_cold", "adc_tone", "ss_cold").joinpath("post.log").write_text("word_peak = 1400\nhd3_dbc = -47.5\nsndr_db = 45.2\n")
-    ok = tone_corners.collect("ss_cold", tmp_path / "ss_cold", None)
-    failed = tone_corners.collect("ff_hot", tmp_path / "ff_hot", None)
-    assert (ok["status"], ok["sndr_db"], ok["hd3_dbc"]) == ("ok", 45.2, -47.5)
-    assert (failed["status"], failed["reason"]) == ("failed", "no run folder; signoff left no log")
+    run_folder(tmp_path / "ss_cold" / "adc_tone", "adc_tone", "ss_cold").joinpath("post.log").write_text("word_peak = 1400\nhd3_dbc = -47.5\nsndr_db = 45.2\n")
+    run_folder(tmp_path / "ss_cold" / "adc_model", "adc_model", "ss_cold").joinpath("command.log").write_text(
+        "tone_record_hd3_dbc = -50.1\ntone_record_sndr_db = 48.7\nsndr_db = 53.0\n")
+    run_folder(tmp_path / "ff_hot" / "adc_tone", "adc_tone", "ff_hot").joinpath("post.log").write_text("hd3_dbc = -47.5\nsndr_db = 45.2\n")
+    ok = tone_corners.collect("ss_cold", tmp_path / "ss_cold", {})
+    failed = tone_corners.collect("ff_hot", tmp_path / "ff_hot", {})
+    assert (ok["status"], ok["sndr_db"], ok["hd3_dbc"], ok["model_sndr_db"], ok["model_hd3_dbc"]) == ("ok", 45.2, -47.5, 48.7, -50.1)
+    assert ok["gap_db"] == pytest.approx(-3.5)
+    assert (failed["status"], failed["reason"], failed.get("gap_db")) == ("failed", "no run folder; signoff left no log", None)
+
+
+def test_model_prints_the_tone_record_figures():
+    source = (ROOT / "benches" / "adc_model.py").read_text()
+    assert all(f'f"{name} = ' in source for name in tone_corners.MODEL)
 
 
 @pytest.mark.parametrize("bench", ["adc_dc", "core_dc"])
@@ -163,8 +172,9 @@ def test_expected_figures_are_printed(bench):
         assert set(mismatch.EXPECTED) <= set(figures)
 
 
-@pytest.mark.parametrize("bench", ["ring_supply", "ring_startup", "fdc_aperture", "adc_tone"])
+@pytest.mark.parametrize("bench", ["ring_supply", "ring_startup", "fdc_window", "adc_tone"])
 def test_expected_figures_are_in_the_post_script(bench):
-    source = (ROOT / "benches" / f"{bench}_post.py").read_text()
-    expected = tone_corners.EXPECTED if bench == "adc_tone" else crossings.BENCHES[bench][1]
+    script = ROOT / "benches" / f"{bench}_post.py"
+    source = (script if script.exists() else ROOT / "benches" / f"{bench}.py").read_text()
+    expected = tone_corners.TONE if bench == "adc_tone" else crossings.BENCHES[bench][1]
     assert all(f'"{name} = ' in source or f'f"{name} = ' in source for name in expected)

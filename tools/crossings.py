@@ -27,8 +27,7 @@ BENCHES = {
     "adc_dc": ("ringadc", TUNING + ["count_error", "shortest_phase_ns", "span_counts", "hd2_fit_dbc", "hd3_fit_dbc", "offset_mv"]),
     "ring_supply": ("ringadc", ["shift_pct"]),
     "ring_startup": ("ringadc", ["settle_ns"]),
-    "fdc_aperture": ("ringadc", ["aperture_misses"]),
-    "fdc_window": ("ringadc", ["fdc_delay_min_ns", "fdc_delay_max_ns"]),
+    "fdc_window": ("ringadc", ["aperture_misses", "fdc_delay_min_ns", "fdc_delay_max_ns"]),
     "core_dc": ("ring_core", TUNING),
 }
 

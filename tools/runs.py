@@ -63,15 +63,16 @@ def run_folders(out, bench):
     return {path.name: path for path in sorted(folder.iterdir()) if path.is_dir()} if folder.is_dir() else {}
 
 
-def outcome(folder, expected, log, label):
+def outcome(folder, expected, log, label, output="post.log"):
     """Figures of one run folder, failed unless its post script printed every expected figure.
 
     label is how signoff's summary line names the run (BENCH POINT), which gives the reason of a failure.
+    A command bench prints into command.log, which output names in place of the post script's log.
     """
     text = Path(log).read_text(errors="replace") if log and Path(log).is_file() else ""
     lines = text.splitlines()
     netlists = next((line.removeprefix("Not a sign-off. ").split(";")[0] for line in lines if line.startswith("Not a sign-off. ")), "")
-    post = Path(folder) / "post.log" if folder else None
+    post = Path(folder) / output if folder else None
     figures = printed_figures(post.read_text(errors="replace")) if post and post.is_file() else {}
     missing = [name for name in expected if name not in figures]
     if not missing:
@@ -80,7 +81,7 @@ def outcome(folder, expected, log, label):
     if not folder or not Path(folder).is_dir():
         found = "no run folder"
     elif not post.is_file():
-        found = "no post.log"
+        found = f"no {output}"
     else:
         found = f"post printed no {', '.join(missing)}"
     summary = [line for line in lines if line.startswith(f"{label}:") and not SUMMARY.match(line)]
