@@ -25,18 +25,19 @@ test: rtl
 
 # every configuration in signoff/, side by side, each with its own log
 # signoff exits 0 on PASS and OPEN only, so any other status fails; the open items are printed either way
-# the converter's configuration takes every core and the core's a quarter of them (one at least), so the machine
-# is oversubscribed only while the core's short run lasts. on two cores the converter still gets both, because
-# its runs are nearly all of the CPU time and its tone run is the longest single run
+# the core's configuration takes a quarter of the cores (one at least) and the converter's the rest, so that no
+# more runs go at once than there are cores. on two cores the converter still gets both, because its runs are
+# nearly all of the CPU time and its tone run is the longest single run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 CORE_JOBS := $(shell echo $$(( $(CORES) / 4 > 0 ? $(CORES) / 4 : 1 )))
+CONVERTER_JOBS := $(shell echo $$(( $(CORES) - $(CORE_JOBS) > 2 ? $(CORES) - $(CORE_JOBS) : 2 )))
 
 signoff: rtl layout
 	mkdir -p $(BUILD)
 	jobs=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  cores=$(CORES); [ $$name = ring_core ] && cores=$(CORE_JOBS); \
+	  cores=$(CONVERTER_JOBS); [ $$name = ring_core ] && cores=$(CORE_JOBS); \
 	  signoff run -j $$cores $$config > $(BUILD)/$$name.signoff.log 2>&1 & jobs="$$jobs $$!:$$name"; \
 	done; \
 	status=0; for job in $$jobs; do \

@@ -44,8 +44,9 @@ def main():
     vdd = float(setting("SIGNOFF_VDD"))
     header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
 
-    # the model is fitted without noise, because the transistor run has none
-    fit = fitting.run_fit(folder / "fit", header, netlist, vdd, 2.5e6, 2.4e3, with_noise=False)
+    # the model is fitted without noise, because the transistor run has none, and without the lag, because a
+    # DC input leaves the lag nothing to do
+    fit = fitting.run_fit(folder / "fit", header, netlist, vdd, 2.5e6, 2.4e3, with_noise=False, with_lag=False)
     model.save(fit.parameters, folder / "model_parameters.json")
 
     transistor_deck(folder, header, netlist)

@@ -3,7 +3,7 @@ eurhythm-ringadc datasheet
 
 eurhythm-ringadc digitizes a core supply rail of 0.6 to 1.0 V into a 13-bit signed word at 10 MS/s. The rail and a 0.8 V reference are each divided by three and drive a degenerated lvt PMOS pair, whose folded currents are mirrored with a gain of two into two 5-stage current-fed ring oscillators. Ring A speeds up and ring B slows down as the rail rises. Each of the ten ring taps is restored to full swing and sampled at 250 MHz by two TSPC flip-flops whose XOR marks a tap edge, so each ring gives five FDC bits a clock whose sum counts that ring's phase advance. The decimator subtracts the counts of ring B from those of ring A and filters the difference with a sinc-squared decimator by 25, so the word is positive for a rail above the reference and the quantization noise is first-order shaped.
 
-Each ring has five inverter stages on its own supply node, which its mirrored current source feeds. Each stage output is loaded by the gate of an lvt NMOS, so the stage load follows the gate oxide rather than the MIM capacitor corner. ring_core holds both rings, their restorers, stop switches and dummies, and the output current sources, and is drawn (layout/ring_core.py). The other blocks are schematics.
+Each ring has five inverter stages on its own supply node, which its mirrored current source feeds. Each stage output is loaded by the gate of an lvt NMOS, so the stage load follows the gate oxide rather than the MIM capacitor corner. Each restorer is a latch with cascoded pull-downs, a skewed inverter whose slow rising edge on an internal node balances the ring's high and low phases, and a two-inverter buffer that drives the tap with a sharp edge both ways. The mirror input and the ring sources are 32 by 0.5 um, short so that the gate charge on the mirror node leaves the ring currents a lag of about 11 ns at mid input. ring_core holds both rings, their restorers, stop switches and dummies, and the output current sources, and is drawn (layout/ring_core.py). The other blocks are schematics.
 
 .. code-block:: text
 
@@ -311,9 +311,11 @@ The bias and transconductor take about 1 us to settle from power-up, because pbi
 Behavioural model
 -----------------
 
-The model (model/ringadc_model.sv, run in Icarus with rtl/decimator.sv) advances one phase integrator a ring every clock by the ring's frequency at the input of that clock. Each ring has five taps, each high over its own fitted share of the ring's phase, and each tap has an FDC (a sample at the clock, a delayed copy and their XOR) whose bits feed the decimator RTL unchanged. Long records (the 4096-word tones at every corner and sample, and the sweeps below) use the model, because a tone of that length on transistors would take days.
+The model (model/ringadc_model.sv, run in Icarus with rtl/decimator.sv) advances one phase integrator a ring every clock by the ring's mean frequency over that clock. Each ring's frequency follows its static curve through a first-order lag whose time constant depends on the input, f[n+1] = F(x) + (f[n] - F(x)) exp(-T / tau(x)), taken exactly over a clock with the input held. The lag stands for the mirror node and the ring's own supply node, whose impedances fall as the ring current rises, so the time constant is longest where the ring is slowest. A ring whose lag is the same at every input only delays the word, and the lag's change over the span gives the third harmonic that grows with the tone frequency. Each ring has five taps, each high over its own fitted share of the ring's phase, and each tap has an FDC (a sample at the clock, a delayed copy and their XOR) whose bits feed the decimator RTL unchanged. Long records (the 4096-word tones at every corner and sample, and the sweeps below) use the model, because a tone of that length on transistors would take days.
 
 adc_model fits the model once for every corner and mismatch sample, in one ngspice run of the front end and the extracted ring_core with the FDC slices as tap loads and the clock held. Five DC inputs from 0.6 to 1.0 V give each ring's frequency from a straight-line fit through its tap edges after start-up, over 250 ns at the span's ends and at 0.8 V and 160 ns at 0.7 and 0.9 V, and the polynomial of fourth degree in vin - 0.8 V through the five points is the ring's curve. Each tap's rising edge and high share are read against tap 0 at 0.8 V. The ten tap edges of a period sit within 1.2 to 3.5 % of a period of even spacing (tap_edge_skew_pct).
+
+The same run steps vin by 20 mV after each input's window and runs 50 ns more. Each tap edge after the step is read against a ring that jumps to its new frequency at once, and the delays are fitted as a dead time followed by one pole, whose sum is the ring's lag at that input. The five lags of each ring are fitted as k0 + k1 / f(x), with f the ring's fitted curve, and that curve, sampled over the span, gives the model's polynomial for tau(x). A fourth-degree curve through the five lags would follow their scatter of about 0.5 ns between like runs, which moved the model's tone by up to 3 dB. The FDC slices load the taps through their input stages alone in this run, since the clock is held and nothing else in a slice moves.
 
 The frequency noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. Three .noise runs at 0.8 V, with the rings stopped, take the noise of each ring's supply node and of their difference over 2.44 kHz to 2.5 MHz. Only the generators of the dividers, the bias, the transconductor and the ring sources are summed, and each is referred to vin. The difference becomes white frequency noise on f_a - f_b through the two rings' slopes and is applied half to each ring in antiphase. The common mode, from the same generators, is one shared draw that moves each ring by its own slope, so that it cancels in the difference only as far as the slopes match. The draws come from fixed seeds.
 
@@ -333,7 +335,7 @@ The frequency noise is an estimate from .noise, because ngspice has no periodic 
      - 453.5
      - 500.7
 
-The model leaves out the rings' own phase noise and jitter, the clock's jitter, the front end's bandwidth (7.5 MHz or more against a 200 kHz tone), the tap timing's change with frequency (it keeps the timing at 0.8 V), metastability in the first flip-flop, and any coupling between the rings. It is checked against the transistors at every corner by adc_agreement, which counts A minus B over 100 clocks at five DC inputs on the whole circuit and in the model fitted at that corner.
+The model leaves out the rings' own phase noise and jitter, the clock's jitter, the dynamics of the front end beyond the fitted lag, the tap timing's change with frequency (it keeps the timing at 0.8 V), metastability in the first flip-flop, and any coupling between the rings. It is checked against the transistors at every corner by adc_agreement, which counts A minus B over 100 clocks at five DC inputs on the whole circuit and in the model fitted at that corner.
 
 With ideal parameters (Kv of 150 MHz/V a ring, 55 MHz at mid input, -1 dBFS, no noise, no decimation) the model gives 58.3 dB of SQNR in 2.5 MHz against the closed form's 57.2 dB, and 9.0 dB more when the band is halved (model_ideal). The closed form is equation 2.17 of Yoder, Ismail and Khalil, VCO-Based Quantizers Using Frequency-to-Digital and Time-to-Digital Converters, section 2.2, with 3 dB added for the pair. The figure pools four fixed pairs of ring start phases, because a noise-free ring swept by a slow tone leaves an error that is not white.
 

@@ -166,3 +166,38 @@ Gain error against an earlier run
 ---------------------------------
 
 adc_model compared every gain with 9815 word/V, a result copied from an earlier tt run, so gain_error_pct would have gone stale with any change to the circuit. It is now taken against 9250 word/V, the planned Kv of 185 MHz/V a ring through the decimator's 625 and ten counts a ring period, a design value stated once in the bench.
+
+Slow restored edge at the sampler
+---------------------------------
+
+The restorer balanced the ring's duty skew by slowing its rising edge: its output PMOS (W 0.42, L 0.8) drove the tap, and the restored taps rose in 1.49, 2.34 and 1.21 ns (10 to 90 %) at tt, ss_cold and ff_hot against a fall of 0.31 to 0.58 ns (adc_dc, extracted core). The skewed inverter now drives an internal node, mid, that only the restorer's own buffer reads, so the delay that balances the phases sits on mid and the tap is driven sharp both ways by two inverters (0.84/0.42, then 2/1). A PMOS gate cap of 0.7 by 1 um on mid stands in for the sampler load that the skew was first set against. adc_dc reads the taps at 0.33 ns both ways at every corner, a figure set by the deck's 200 ps step limit, and a 10 ps step at ss_cold reads 0.13 ns rising and 0.06 ns falling (scratch runs). The cap and buffer sit above the latch, because rows below it lengthened the phase lanes and slowed the rings by 2 %, and the core grew from 63.5 x 67.0 to 63.5 x 77.9 um.
+
+The gate cap trades the phase balance between corners, because the long PMOS that sets the delay spreads more over process and supply than the latch does. At 1 by 1 um one adc_counts mismatch sample at ff, 1.62 V, 125 C fell to a 4.02 ns phase, and at 0.7 by 1 um the least sample reads 4.25 ns. Three cheaper forms were tried and not kept (scratch runs under build/scratch/restorer2, extracted core). One buffer inverter after the skewed stage gave a 0.41 to 0.50 ns fall at ss_cold for every length, ratio, keeper and lvt delay device tried, because the delayed edge keeps its slow slope through a single gain stage. The delay taken from the latch's slow pull-up left the ss_cold phases at 2.5 and 6.0 ns. Without the gate cap and with the skewed PMOS at 0.42/1.6, every adc_dc row held but the least mismatch phase at ff, 1.62 V fell to 3.92 ns, because a longer channel tracks the supply less well than the gate cap.
+
+The buffered restorer costs simulation time in every bench that holds the core: adc_dc at tt took 409 CPU s against 304 s with the old restorer, both started together, and time points rose by 8 %.
+
+Late sampler resolution near the flip point
+-------------------------------------------
+
+The sharp restored edge did not remove the late FDC outputs. fdc_window now drives every slice from the restorer's subcircuit at the ring's swing and edge rate, sweeps the tap edges through each flip point at 0.2 ps and to within 0.05 ps of its upper end, and reads q at the falling edge of the clk pin where the decimator takes it. Outputs still change up to 2.76 ns after the rising edge at tt, 3.50 ns at ss_cold and 2.35 ns at ff_hot, and 71, 118 and 41 swept edges are lost or read between rails (scratch runs fdcmerge/tt, ss_cold and ff_hot). The first TSPC flip-flop does not regenerate while clk is high, so a tap edge a few picoseconds from the flip point leaves sample_b at a middle level until the keeper resolves it after clk falls, after the decimator has read the bit. The edge is then lost for good, because the delayed copy takes the resolved value at the next edge. About 2 to 9 ps of tap offset in each 4 ns clock does this, which is the 1 in 1000 to 4000 rate seen in the whole circuit.
+
+A later capture on the rising edge would race the decimator's clock tree (FDC bits raced the decimator's clock tree), so the fix belongs in the slice, for example an output taken from the delayed copy once the keeper has resolved it. The rows aperture_misses, fdc_window_late and fdc_latest stay open until then.
+
+The aperture and window figures come from one sweep in fdc_window, which CI runs at tt, ss_cold, ff_hot and ff_hot at -40 C, about 18 CPU minutes against about 35 for the two separate benches. Both the miss count and the latest change grow as the sweep probes closer to the flip point, so they describe the sweep's density as well as the circuit.
+
+Ring currents lagged the input through a moving pole
+----------------------------------------------------
+
+The whole-circuit tone at tt read 48.58 dB with HD3 at -49.84 dBc at 468.75 kHz and 55.98 dB with -60.71 dBc at 156.25 kHz, while the static fit gave -79.8 dBc, and the FDC lost only 1 and 2 of about 8660 tap edges in those records. The front end with the drawn core alone and the clock held gave -51.1 dBc for f_a - f_b, each ring 17.6 and 18.7 ns behind the input (core_tone). The mirror input p1 and its four ring-source copies put 192 um2 of gate on each pdiode node, fed by a few microamperes at the span's ends, and the summed lag of the two rings grew from 29.9 ns at mid input to 39.4 ns at the ends (scratch AC sweep with the ring nodes held at 0.8 V).
+
+p1, its ring-source copies and xp_shift are now 0.5 um long at the same width. The swing of the summed lag fell from 9.4 to 4.3 ns in the same sweep, and a mirror of 8 by 0.5 um still left 2.9 ns, so the fold node and the input divider carry the rest. fe_bandwidth's least bandwidth rose from 7.5 to 16.5 MHz. The core alone now lags by 10.6 and 11.8 ns and reads -56.0 dBc at 468.75 kHz (doc/results/tone_dynamics.csv, made before the restorer change). Every row held, and supply_shift rose from 0.44 to 0.65 % at ff_hot.
+
+Fitted lag scattered between like runs
+--------------------------------------
+
+The fit steps vin by 20 mV after each input's window and reads each ring's lag from the tap edges as a dead time and one pole. A quartic through the five lags let their scatter of about half a nanosecond between like runs set the curvature, which the third harmonic follows: two tt fits of the same circuit, one with the full FDC slices as tap loads and one with their held input stages, gave the model 52.8 and 55.6 dB on the transistor tone's record. The lag is now fitted as k0 + k1 / f(x), with f the ring's fitted curve, because the mirror diode's and the ring node's impedances fall as the ring current rises, and the same two fits then read 53.7 and 52.9 dB.
+
+Held clock, held FDC slices
+---------------------------
+
+The fitting deck and core_dc hold the FDC clock low, and then only each sampler's input stage moves, yet the 280 devices of the ten slices were still evaluated at every time point. Those decks now load the taps with the input stage alone (benches/core_surround_held.spice, whose devices a test holds equal to fdc_slice's). The fitting deck at tt took 49.6 CPU s against 88.0 s, with the ring frequencies within 6e-5 of each other and the tap phases within 0.002 cycle, and core_dc at tt took 59 s against 113 s with Kv 182.39 against 182.64 MHz/V (scratch runs model_held, model_full, coredc_held, coredc_full). ring_lock_zone keeps the clocked slices, because the clock's kicks are part of the coupling that it measures.

@@ -356,13 +356,16 @@ def stop_time(level):
     return 250e-9 if distance > 0.15 or distance < 0.05 else 160e-9
 
 
-def run_fit(folder, header, netlist, vdd, band, band_low, with_noise=True, levels=LEVELS):
-    """Runs the fitting deck once in folder (one ngspice run, so one mismatch draw) and fits the model's parameters."""
+def run_fit(folder, header, netlist, vdd, band, band_low, with_noise=True, levels=LEVELS, with_lag=True):
+    """Runs the fitting deck once in folder (one ngspice run, so one mismatch draw) and fits the model's parameters.
+
+    Without the lag, each input ends at its window and the model's lag stays zero.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = deck(TEMPLATE, {
         "HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "LEVELS": " ".join(level_name(level) for level in levels),
-        "STEP": f"{STEP * 1e12:g}p", "STEP_SIZE": f"{STEP_SIZE:g}", "SETTLE": f"{SETTLE:g}", "STOPS": " ".join(f"{stop_time(level):g}" for level in levels), "NOISE": int(with_noise), "BAND_LOW": f"{band_low:g}", "BAND": f"{band:g}"})
+        "STEP": f"{STEP * 1e12:g}p", "STEP_SIZE": f"{STEP_SIZE:g}", "SETTLE": f"{SETTLE if with_lag else 0:g}", "STOPS": " ".join(f"{stop_time(level):g}" for level in levels), "NOISE": int(with_noise), "BAND_LOW": f"{band_low:g}", "BAND": f"{band:g}"})
     (folder / "adc_fit.sp").write_text(text)
     simulate(folder, "adc_fit.sp")
 
@@ -378,7 +381,7 @@ def run_fit(folder, header, netlist, vdd, band, band_low, with_noise=True, level
     if set(timing) != set(RINGS):
         raise FitError(f"the levels hold no point at {MIDDLE} V for the tap timing")
     fitted, residual = curves(levels, frequencies)
-    taus, lags = lag_fit(folder, vdd, levels, fitted)
+    taus, lags = lag_fit(folder, vdd, levels, fitted) if with_lag else ({}, {})
 
     noise = {}
     if with_noise:

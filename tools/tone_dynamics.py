@@ -51,8 +51,7 @@ def collect(circuit, tone, corner, log):
 
 
 def command_line():
-    settings = [f"{name}={os.environ[name]}" for name in ("CIRCUITS", "TONES", "CORNER", "JOBS") if os.environ.get(name, "").strip()]
-    return " ".join(settings + ["python3 tools/tone_dynamics.py"])
+    return runs.command_line("tone-dynamics", ["CIRCUITS", "TONES", "CORNER", "JOBS"])
 
 
 def main():

@@ -89,13 +89,14 @@ The datasheet's plots are drawn from the last sign-off run (needs matplotlib):
 
     make plots
 
-Four longer runs are kept out of CI. Each writes a table to doc/results, whose first line names the command that made it, and a run that fails stays in its table as failed.
+Five longer runs are kept out of CI. Each writes a table to doc/results, whose first line names the command that made it, and a run that fails stays in its table as failed.
 
 | Command | Runs | Table |
 |---|---|---|
-| `make crossings` | adc_dc, ring_supply, ring_startup, fdc_aperture, fdc_window and core_dc at six crossings of process, supply, temperature and passives outside the locked corners, four runs at a time | crossings.csv |
+| `make crossings` | adc_dc, ring_supply, ring_startup, fdc_window and core_dc at six crossings of process, supply, temperature and passives outside the locked corners, four runs at a time | crossings.csv |
 | `make mismatch` | adc_dc at tt without mismatch and with eight fixed-seed samples | mismatch.csv |
-| `make tone-corners` | adc_tone at ss_cold and ff_hot | tone_corners.csv |
+| `make tone-corners` | adc_tone and adc_model at ss_cold and ff_hot, the transistor tone beside the model on the same record | tone_corners.csv |
+| `make tone-dynamics` | at tt, adc_tone at 156.25 kHz, and the front end with the drawn core alone (core_tone) at 468.75 and 156.25 kHz, which tell the front end's lag from the FDC | tone_dynamics.csv |
 | `make model-sweeps PARAMS=FILE` | the model at eleven input levels and eleven bands, from a fitted parameter file | model_sweeps.csv |
 
 `CROSSINGS=ss_hot,ff_cold BENCHES=adc_dc` picks a subset of the crossings, and `CORNERS=ss_cold` one corner of the tone run. The crossing configurations are generated under build/crossings from the ones in signoff/, because CI runs every configuration in signoff/.
