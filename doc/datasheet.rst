@@ -44,7 +44,7 @@ Ports
      - high runs both rings; low holds one tap of each ring low
    * - fdc_a0 to fdc_a4, fdc_b0 to fdc_b4
      - logic outputs
-     - FDC bits of rings A and B, changing 0.27 to 1.16 ns after each rising edge at clk (see Timing)
+     - FDC bits of rings A and B, changing 0.27 ns or more after each rising edge at clk (see Timing)
    * - rst_n
      - decimator input
      - asynchronous reset, active low
@@ -57,27 +57,31 @@ Timing
 
 The clock at clk drives the clock buffer of the FDC slices and the decimator's own clock tree. Each FDC output changes at most once a clock, after the clock buffer, the TSPC clock-to-q and the XOR. The decimator takes the FDC bits on the falling edge of its clock and passes them to the rising edge with no logic between, so the bits need only be settled before the falling edge.
 
-.. list-table:: FDC output window after the rising edge at clk (fdc_window, schematic)
+.. list-table:: FDC output window after the rising edge at clk, tap edges from the restorer swept to within 0.05 ps of each flip point (fdc_window, schematic slices and clock buffer)
    :header-rows: 1
 
    * - Corner
      - Earliest change (ns)
      - Latest change (ns)
-     - Slowest 10 to 90 % edge (ns)
+     - Tap offsets that change after 1.2 ns (ps a clock)
+     - Swept edges lost or read between rails
    * - tt
-     - 0.372
-     - 1.019
-     - 0.180
+     - 0.366
+     - 2.757
+     - 3.2
+     - 71
    * - ss_cold
-     - 0.532
-     - 0.823
-     - 0.281
+     - 0.505
+     - 3.503
+     - 6.1
+     - 118
    * - ff_hot
-     - 0.294
-     - 1.161
-     - 0.145
+     - 0.295
+     - 2.352
+     - 2.4
+     - 41
 
-The latest changes at tt and ff_hot come from a tap edge that falls inside the first flip-flop's aperture, whose output then resolves late. With ff transistors at 1.98 V and -40 C the earliest change is 0.274 ns (``make crossings BENCHES=fdc_window``, doc/results/crossings_fdc_window.csv). The decimator's constraints take the bits as changing from 0.25 to 1.20 ns after the rising edge, and rows fdc_window_early, fdc_window_early_cold and fdc_window_late hold the circuit to that window at every corner and at -40 C with ff transistors.
+An edge that reaches the sampler more than a few picoseconds from its flip point changes the FDC output 0.27 to about 1 ns after the rising edge. An edge within that window leaves the first flip-flop between states, because it does not regenerate while clk is high, and the keeper resolves it only after clk falls. The output then changes as late as 3.5 ns, after the decimator has taken the bit on the falling edge, and the edge is lost from the count for good. Over a clock of 4 ns that window is 2.4 to 6.1 ps of tap offset, roughly 1 edge in 650 to 1700, and in the whole circuit adc_dc saw the latest change at 0.95, 1.33 and 1.79 ns at tt, ss_cold and ff_hot. Rows fdc_window_late, aperture_misses and fdc_latest stand open in signoff/pending for this reason. With ff transistors at 1.98 V and -40 C the earliest change is 0.275 ns (fdc_window, row fdc_window_early_cold). The decimator's constraints take the bits as changing from 0.25 to 1.20 ns after the rising edge.
 
 dout and dout_valid change on rising clk edges, and dout_valid is high for one clock in 25. A single count in the FDC bits at clock n reaches the words strobed at clocks n + 76 and n + 101, and the group delay from the FDC bits to the word is 82 clocks (328 ns), of which 24 are the sinc-squared filter's own (an Icarus run of rtl/decimator.sv with one count, a scratch bench not kept). The first four words after rst_n is released hold the filter's fill from zero.
 
@@ -119,135 +123,156 @@ Performance
      - Source
    * - Kv per ring, least chord (MHz/V)
      - at least 150
-     - 182.2
-     - 162.3
-     - 199.9
+     - 182.7
+     - 163.6
+     - 200.7
      - adc_dc
      - extracted
    * - Kv per ring at 125 C, ss with high passives (MHz/V)
      - at least 150
      -
-     - 163.9
+     - 164.8
      -
      - adc_tuning
      - extracted
    * - Highest ring frequency (MHz)
      - at most 120
-     - 102.6
+     - 102.7
      - 89.2
-     - 110.5
+     - 111.1
      - adc_dc
      - extracted
    * - Highest ring frequency at -40 C, ff with low passives (MHz)
      - at most 120
      -
      -
-     - 111.0
+     - 111.5
      - adc_tuning
      - extracted
    * - Lowest ring frequency (MHz)
      -
-     - 23.3
-     - 19.5
-     - 21.4
+     - 23.2
+     - 19.3
+     - 21.6
      - adc_dc
      - extracted
    * - Differential count over 100 clocks, 1.0 V less 0.6 V
      - at least 480
-     - 629
-     - 552
-     - 706
+     - 630
+     - 554
+     - 711
      - adc_dc
      - extracted
    * - FDC count error against tap edges, 100 clocks
      - at most 2
      - 1
-     - 0
+     - 1
      - 0
      - adc_dc
      - extracted
    * - Shortest restored tap phase (ns)
      - at least 4.1
-     - 4.67
-     - 5.13
-     - 4.26
+     - 4.47
+     - 4.83
+     - 4.33
+     - adc_dc
+     - extracted
+   * - Restored tap edge at the sampler pin, slowest 10 to 90 % rise and fall (ns)
+     - at most 0.4
+     - 0.33, 0.31
+     - 0.33, 0.32
+     - 0.33, 0.32
+     - adc_dc
+     - extracted
+   * - Latest FDC output change after the rising clk edge, five DC inputs (ns)
+     - at most 1.2, open
+     - 0.95
+     - 1.33
+     - 1.79
      - adc_dc
      - extracted
    * - Fitted HD2 and HD3 at -1 dBFS (dBc)
      - at most -48
-     - -63.7, -79.8
-     - -61.2, -59.6
-     - -77.9, -64.2
+     - -63.2, -77.2
+     - -60.0, -61.4
+     - -80.9, -64.6
      - adc_dc
      - extracted
    * - Fitted HD2 and HD3 at -1 dBFS, 1.62 V (dBc)
      - at most -48
      -
      -
-     - -67.4, -63.2
+     - -70.8, -63.2
      - adc_tuning
      - extracted
    * - Power, decimator excluded (mW)
      - at most 1.6 at tt
-     - 0.98
+     - 1.01
      -
      -
      - adc_dc
      - extracted
    * - Mid-input frequency shift, 1.62 to 1.98 V, worst of -40 and 125 C (%)
      - at most 2
-     - 0.40
-     - 0.29
-     - 0.44
+     - 0.63
+     - 0.56
+     - 0.65
      - ring_supply
      - extracted
    * - Start-up to full swing (ns)
      - at most 50
-     - 27.0
-     - 30.6
-     - 44.2
+     - 26.5
+     - 30.3
+     - 44.7
      - ring_startup
      - extracted
    * - SNDR in 2.5 MHz, -1 dBFS tone (dB)
      - at least 44
-     - 48.6
+     - 54.5
      - 50.5
      - 49.8
      - adc_tone
      - extracted
    * - Third harmonic at -1 dBFS (dBc)
      -
-     - -49.8
+     - -58.3
      - -51.3
      - -50.6
      - adc_tone
      - extracted
+   * - SNDR and HD3 of the model on the same 64-word record, noise off, four start phases (dB, dBc)
+     - at least 44 at tt
+     - 53.66, -55.1
+     - 51.98, -54.2
+     - 56.26, -61.8
+     - adc_model
+     - model
    * - Lowest -3 dB bandwidth of the ring currents over the span (MHz)
      - 2.5, printed only
-     - 7.97
-     - 8.57
-     - 7.48
+     - 17.1
+     - 16.5
+     - 17.2
      - fe_bandwidth
      - schematic
    * - SNDR in 2.5 MHz, -1 dBFS 200 kHz tone, 4096 words (dB)
      - at least 44 (50 stretch)
-     - 55.96
-     - 53.21
-     - 56.26
+     - 55.18
+     - 52.92
+     - 55.97
      - adc_model
      - model
    * - The same, least of eight mismatch samples (dB)
      - at least 44
-     - 52.98
+     - 50.93
      -
      -
      - adc_model
      - model
    * - Model against transistors, A minus B over 100 clocks, share of span (%)
      - at most 1
-     - 0.318
+     - 0.317
      - 0.181
-     - 0.283
+     - 0.141
      - adc_agreement
      - model and extracted
    * - SQNR in 2.5 MHz, ideal parameters (dB)
@@ -265,28 +290,49 @@ Performance
      - model_ideal
      - model
 
-The tone at ss_cold and ff_hot comes from ``make tone-corners`` at an earlier revision (commit 10c365c, doc/results/tone_corners.csv), whose circuit and tone deck are this revision's apart from the deck's single ngspice thread, and it was not rerun. The rest comes from ``make check``. fe_bandwidth simulates the front end alone from its schematic, loaded by copies of the ring sources. With mismatch at ff_hot and 1.62 V, four fixed-seed samples counted at most 1 edge wrong in 100 clocks at 0.6, 0.8 and 1.0 V (adc_counts, row count_error_mismatch). The corner crossings and the tt mismatch run are in doc/results (crossings.csv, crossings_fdc_aperture.csv, mismatch.csv).
+The transistor tone at tt (adc_tone, 64 words, 468.75 kHz in bin 3) reads 54.49 dB with HD3 at -58.3 dBc, and the model on the same record 53.66 dB with -55.1 dBc, 0.83 dB apart (goal tone_agreement_db, at most 2 dB). The same record with each FDC bit replaced by its tap's edge parity reads 54.89 dB, and no edge was lost in it. The transistor tone at ss_cold and ff_hot comes from ``make tone-corners`` at commit 10c365c (doc/results/tone_corners.csv), before the buffered restorer and the shorter mirror, and it was not rerun on this circuit. The rest comes from ``make check``. fe_bandwidth simulates the front end alone from its schematic, loaded by copies of the ring sources. With mismatch at ff_hot and 1.62 V, four fixed-seed samples counted at most 1 edge wrong in 100 clocks at 0.6, 0.8 and 1.0 V (adc_counts, row count_error_mismatch). The corner crossings and the tt mismatch run are in doc/results (crossings.csv, crossings_fdc_aperture.csv, mismatch.csv), from the circuit before the buffered restorer and the shorter mirror.
 
-The drawn core alone, fed by the schematic front end with the FDC clock held (signoff/ring_core.toml), has a least Kv chord of 181.9, 162.3 and 199.9 MHz/V at tt, ss_cold and ff_hot (core_dc). Near the equal-frequency input the differential frequency's slope across 1 and 2 mV is 1.0077, 1.0135 and 1.0074 times its slope across 5 mV at tt, ss_cold and ff_hot (ring_lock_zone), so the bench saw no dead zone (the row's bound of 0.8 allows one of about 0.5 mV either side). That bench starts both rings in phase and runs 400 ns a point, so coupling that holds the rings far from in phase, or a lock that takes longer to form, is not covered. It measures 63.5 x 67.0 um (4256 um2).
+.. list-table:: The tone at a second frequency and the core alone, tt (``make tone-dynamics``, doc/results/tone_dynamics.csv, on the shorter mirror with the restorer before its buffer)
+   :header-rows: 1
 
-Gain and offset are untrimmed. The word gain is 9803 LSB/V at tt, 8623 at ss_cold and 11024 at ff_hot (adc_model, from the curves fitted on the extracted core), which is +6.0, -6.8 and +19.2 % against the design gain of 9250 LSB/V, the planned Kv of 185 MHz/V a ring through the decimator. Full scale (0.2 V either side of the reference) therefore reads about 1960 words at tt, 1720 at ss_cold and 2200 at ff_hot, and with the decimator's gain of 625 the word can never pass 3125. The input-referred offset is +1.79, +1.61 and +1.96 mV at tt, ss_cold and ff_hot (adc_model; adc_dc gives +1.8, +1.6 and +2.0 mV from its five inputs), most of it from the 200 ohm rail source and the 100 ohm reference source on unequal loads. The -1 dBFS tone at tt peaks at 1750 words (adc_tone).
+   * - Run
+     - 468.75 kHz, SNDR and HD3
+     - 156.25 kHz, SNDR and HD3
+   * - Whole circuit, FDC bits decimated (dB, dBc)
+     - 51.57, -56.3
+     - 52.81, -64.5
+   * - Whole circuit, tap edge parity decimated (dB, dBc)
+     - 55.87, -57.9
+     - 60.49, -72.5
+   * - Front end and drawn core alone, f_a - f_b (dB, dBc)
+     - 55.04, -55.96
+     - 69.81, -72.06
+
+In those runs one lost FDC edge inside a 64-word record cost 4.3 dB at 468.75 kHz and 7.7 dB at 156.25 kHz, according to where the Hann window weighs it. The core alone lags the input by 10.6 ns (ring A) and 11.8 ns (ring B).
+
+The drawn core alone, fed by the schematic front end with the FDC clock held (signoff/ring_core.toml), has a least Kv chord of 182.4, 162.9 and 200.6 MHz/V at tt, ss_cold and ff_hot (core_dc). Near the equal-frequency input the differential frequency's slope across 1 and 2 mV is 0.990, 0.998 and 1.006 times its slope across 5 mV at tt, ss_cold and ff_hot (ring_lock_zone), so the bench saw no dead zone (the row's bound of 0.8 allows one of about 0.5 mV either side). That bench starts both rings in phase and runs 400 ns a point, so coupling that holds the rings far from in phase, or a lock that takes longer to form, is not covered. It measures 63.5 x 77.9 um (4945 um2).
+
+Gain and offset are untrimmed. The word gain is 9837 LSB/V at tt, 8652 at ss_cold and 11076 at ff_hot (adc_model, from the curves fitted on the extracted core), which is +6.3, -6.5 and +19.7 % against the design gain of 9250 LSB/V, the planned Kv of 185 MHz/V a ring through the decimator. Full scale (0.2 V either side of the reference) therefore reads about 1970 words at tt, 1730 at ss_cold and 2220 at ff_hot, and with the decimator's gain of 625 the word can never pass 3125. The input-referred offset is +1.82, +1.65 and +1.96 mV at tt, ss_cold and ff_hot (adc_model; adc_dc gives +1.8, +1.6 and +2.0 mV from its five inputs), most of it from the 200 ohm rail source and the 100 ohm reference source on unequal loads. The -1 dBFS tone at tt peaks at 1758 words (adc_tone).
 
 .. list-table:: Untrimmed spread with mismatch, eight fixed-seed samples at tt
    :header-rows: 1
 
    * - Figure
      - Model (adc_model, sigma)
-     - Transistors (make mismatch, adc_dc, sigma)
+     - Model with the 2 um mirror (earlier sign-off run, sigma)
+     - Transistors with the 2 um mirror (make mismatch, adc_dc, sigma)
    * - Offset (mV)
+     - 8.09
      - 5.76
      - 4.0
    * - Gain error (%)
+     - 3.17
      - 1.91
      - 2.1
 
-The model's gain error is taken against the design gain of 9250 LSB/V and the transistors' against their own run without mismatch. The two runs draw their mismatch on different netlists (the fitting deck and the whole circuit), so their samples are not the same circuits and the two columns are two estimates of one spread.
+The model's gain error is taken against the design gain of 9250 LSB/V and the transistors' against their own run without mismatch. The two kinds of run draw their mismatch on different netlists (the fitting deck and the whole circuit), so their samples are not the same circuits and the columns are estimates of one spread. Shortening the mirror input and the ring sources from 2 to 0.5 um at the same width quadrupled their threshold variance, and the offset's sigma grew from 5.76 to 8.09 mV and the gain error's from 1.91 to 3.17 % (one sample reads +19.3 mV). ``make mismatch`` was not rerun on the shorter mirror.
 
-.. list-table:: Power by block at mid input, 1.8 V (adc_power at tt, ``signoff sim`` of this revision outside CI, extracted core)
+.. list-table:: Power by block at mid input, 1.8 V (adc_power at tt, ``signoff sim`` outside CI, extracted core, before the restorer's buffer, which adds about 0.036 mW to ring_core by adc_dc's total of 1.015 mW)
    :header-rows: 1
 
    * - Block
@@ -313,7 +359,7 @@ Behavioural model
 
 The model (model/ringadc_model.sv, run in Icarus with rtl/decimator.sv) advances one phase integrator a ring every clock by the ring's mean frequency over that clock. Each ring's frequency follows its static curve through a first-order lag whose time constant depends on the input, f[n+1] = F(x) + (f[n] - F(x)) exp(-T / tau(x)), taken exactly over a clock with the input held. The lag stands for the mirror node and the ring's own supply node, whose impedances fall as the ring current rises, so the time constant is longest where the ring is slowest. A ring whose lag is the same at every input only delays the word, and the lag's change over the span gives the third harmonic that grows with the tone frequency. Each ring has five taps, each high over its own fitted share of the ring's phase, and each tap has an FDC (a sample at the clock, a delayed copy and their XOR) whose bits feed the decimator RTL unchanged. Long records (the 4096-word tones at every corner and sample, and the sweeps below) use the model, because a tone of that length on transistors would take days.
 
-adc_model fits the model once for every corner and mismatch sample, in one ngspice run of the front end and the extracted ring_core with the FDC slices as tap loads and the clock held. Five DC inputs from 0.6 to 1.0 V give each ring's frequency from a straight-line fit through its tap edges after start-up, over 250 ns at the span's ends and at 0.8 V and 160 ns at 0.7 and 0.9 V, and the polynomial of fourth degree in vin - 0.8 V through the five points is the ring's curve. Each tap's rising edge and high share are read against tap 0 at 0.8 V. The ten tap edges of a period sit within 1.2 to 3.5 % of a period of even spacing (tap_edge_skew_pct).
+adc_model fits the model once for every corner and mismatch sample, in one ngspice run of the front end and the extracted ring_core with the FDC slices' input stages as tap loads and the clock held. Five DC inputs from 0.6 to 1.0 V give each ring's frequency from a straight-line fit through its tap edges after start-up, over 250 ns at the span's ends and at 0.8 V and 160 ns at 0.7 and 0.9 V, and the polynomial of fourth degree in vin - 0.8 V through the five points is the ring's curve. Each tap's rising edge and high share are read against tap 0 at 0.8 V. The ten tap edges of a period sit within 3.0, 5.0 and 0.3 % of a period of even spacing at tt, ss_cold and ff_hot (tap_edge_skew_pct).
 
 The same run steps vin by 20 mV after each input's window and runs 50 ns more. Each tap edge after the step is read against a ring that jumps to its new frequency at once, and the delays are fitted as a dead time followed by one pole, whose sum is the ring's lag at that input. The five lags of each ring are fitted as k0 + k1 / f(x), with f the ring's fitted curve, and that curve, sampled over the span, gives the model's polynomial for tau(x). A fourth-degree curve through the five lags would follow their scatter of about 0.5 ns between like runs, which moved the model's tone by up to 3 dB. The FDC slices load the taps through their input stages alone in this run, since the clock is held and nothing else in a slice moves.
 
@@ -327,22 +373,22 @@ The frequency noise is an estimate from .noise, because ngspice has no periodic 
      - ss_cold
      - ff_hot
    * - Difference (uV rms)
-     - 137.9
-     - 131.6
-     - 148.8
+     - 141.1
+     - 136.0
+     - 151.6
    * - Common mode (uV rms)
-     - 473.6
-     - 453.5
-     - 500.7
+     - 473.0
+     - 454.9
+     - 501.9
 
-The model leaves out the rings' own phase noise and jitter, the clock's jitter, the dynamics of the front end beyond the fitted lag, the tap timing's change with frequency (it keeps the timing at 0.8 V), metastability in the first flip-flop, and any coupling between the rings. It is checked against the transistors at every corner by adc_agreement, which counts A minus B over 100 clocks at five DC inputs on the whole circuit and in the model fitted at that corner.
+The model leaves out the rings' own phase noise and jitter, the clock's jitter, the dynamics of the front end beyond the fitted lag, the tap timing's change with frequency (it keeps the timing at 0.8 V), the edges lost when the first flip-flop resolves after the decimator's read (Timing), and any coupling between the rings. It is checked against the transistors at every corner by adc_agreement, which counts A minus B over 100 clocks at five DC inputs on the whole circuit and in the model fitted at that corner, and at tt on the transistor tone's own record by the goal tone_agreement_db. adc_agreement fits no lag, because a DC input leaves it nothing to do.
 
 With ideal parameters (Kv of 150 MHz/V a ring, 55 MHz at mid input, -1 dBFS, no noise, no decimation) the model gives 58.3 dB of SQNR in 2.5 MHz against the closed form's 57.2 dB, and 9.0 dB more when the band is halved (model_ideal). The closed form is equation 2.17 of Yoder, Ismail and Khalil, VCO-Based Quantizers Using Frequency-to-Digital and Time-to-Digital Converters, section 2.2, with 3 dB added for the pair. The figure pools four fixed pairs of ring start phases, because a noise-free ring swept by a slow tone leaves an error that is not white.
 
 Crossings and mismatch
 ----------------------
 
-Each block's shortest bench was run once at six crossings of process, supply, temperature and passives that the three corners leave out (``make crossings``, ring_core extracted, outside CI; doc/results/crossings.csv, crossings_ring_supply.csv, crossings_fdc_aperture.csv and crossings_fdc_window.csv). The tables were made at earlier revisions on this revision's circuit (crossings.csv and crossings_ring_supply.csv at commit 10c365c, the aperture table at b8b2d0a and the window table at eff9329), with the benches as they were then. The first ring_supply runs failed because the script pinned a supply that the bench sets itself, and they stay in crossings.csv as failed; crossings_ring_supply.csv holds the repeated runs. Apart from those, every bench met at every crossing every row that it prints. The model, the tone and fe_bandwidth were not run there.
+Each block's shortest bench was run once at six crossings of process, supply, temperature and passives that the three corners leave out (``make crossings``, ring_core extracted, outside CI; doc/results/crossings.csv, crossings_ring_supply.csv, crossings_fdc_aperture.csv and crossings_fdc_window.csv). The tables were made at earlier revisions on the circuit before the buffered restorer and the shorter mirror (crossings.csv and crossings_ring_supply.csv at commit 10c365c, the aperture table at b8b2d0a and the window table at eff9329), with the benches as they were then, before fdc_window swept the restored edges through the flip point. The first ring_supply runs failed because the script pinned a supply that the bench sets itself, and they stay in crossings.csv as failed; crossings_ring_supply.csv holds the repeated runs. Apart from those, every bench met at every crossing every row that it prints. The model, the tone and fe_bandwidth were not run there.
 
 .. list-table::
    :header-rows: 1

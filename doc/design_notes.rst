@@ -190,7 +190,7 @@ Ring currents lagged the input through a moving pole
 
 The whole-circuit tone at tt read 48.58 dB with HD3 at -49.84 dBc at 468.75 kHz and 55.98 dB with -60.71 dBc at 156.25 kHz, while the static fit gave -79.8 dBc, and the FDC lost only 1 and 2 of about 8660 tap edges in those records. The front end with the drawn core alone and the clock held gave -51.1 dBc for f_a - f_b, each ring 17.6 and 18.7 ns behind the input (core_tone). The mirror input p1 and its four ring-source copies put 192 um2 of gate on each pdiode node, fed by a few microamperes at the span's ends, and the summed lag of the two rings grew from 29.9 ns at mid input to 39.4 ns at the ends (scratch AC sweep with the ring nodes held at 0.8 V).
 
-p1, its ring-source copies and xp_shift are now 0.5 um long at the same width. The swing of the summed lag fell from 9.4 to 4.3 ns in the same sweep, and a mirror of 8 by 0.5 um still left 2.9 ns, so the fold node and the input divider carry the rest. fe_bandwidth's least bandwidth rose from 7.5 to 16.5 MHz. The core alone now lags by 10.6 and 11.8 ns and reads -56.0 dBc at 468.75 kHz (doc/results/tone_dynamics.csv, made before the restorer change). Every row held, and supply_shift rose from 0.44 to 0.65 % at ff_hot.
+p1, its ring-source copies and xp_shift are now 0.5 um long at the same width. The swing of the summed lag fell from 9.4 to 4.3 ns in the same sweep, and a mirror of 8 by 0.5 um still left 2.9 ns, so the fold node and the input divider carry the rest. fe_bandwidth's least bandwidth rose from 7.5 to 16.5 MHz. The core alone now lags by 10.6 and 11.8 ns and reads -56.0 dBc at 468.75 kHz (doc/results/tone_dynamics.csv, made before the restorer change). Every row held, and supply_shift rose from 0.44 to 0.65 % at ff_hot. The shorter devices quadruple the threshold variance of the mirror, and over adc_model's eight samples at tt the untrimmed offset's sigma grew from 5.76 to 8.09 mV, the gain error's from 1.91 to 3.17 %, and the least model SNDR fell from 52.98 to 50.93 dB (sign-off run of commit 925f625).
 
 Fitted lag scattered between like runs
 --------------------------------------
@@ -201,3 +201,8 @@ Held clock, held FDC slices
 ---------------------------
 
 The fitting deck and core_dc hold the FDC clock low, and then only each sampler's input stage moves, yet the 280 devices of the ten slices were still evaluated at every time point. Those decks now load the taps with the input stage alone (benches/core_surround_held.spice, whose devices a test holds equal to fdc_slice's). The fitting deck at tt took 49.6 CPU s against 88.0 s, with the ring frequencies within 6e-5 of each other and the tap phases within 0.002 cycle, and core_dc at tt took 59 s against 113 s with Kv 182.39 against 182.64 MHz/V (scratch runs model_held, model_full, coredc_held, coredc_full). ring_lock_zone keeps the clocked slices, because the clock's kicks are part of the coupling that it measures.
+
+Sign-off run over its CPU budget again
+--------------------------------------
+
+The buffered restorer made every run that holds the core slower: adc_dc at tt took 409 CPU s against 304 s, both started together, from the restorer's 50 devices and 8 % more time points. Two savings were made beside it. fdc_window now makes the aperture and window sweep once in four runs, about 18 CPU minutes against about 35 for the two separate benches, and the fitting deck and core_dc load the taps with the held slices' input stages (the held clock, held FDC slices entry above). adc_agreement's fit leaves out the lag step, which a DC comparison does not use. A clean-clone ``make check`` of commit 925f625 then took 180.6 CPU minutes and 30.7 minutes wall on 8 cores, and of commit 8e6e3b1, with the same figures in every row, 194.3 CPU minutes and 33.7 minutes wall, with the converter's configuration on 6 jobs in place of 8 so that no more runs went at once than there are cores. Both are over the 180 CPU minutes that a 2-core machine needs. By bench, in minutes summed over each bench's runs in the second run: adc_tone 27.3, ring_lock_zone 25.8, adc_agreement 25.1, adc_dc 23.2, fdc_window 20.8, adc_model 19.3, adc_counts 16.0, adc_tuning 14.0, ring_supply 7.6, ring_startup 6.2, core_dc 3.6 and decimator_flow 1.9. Three restorer forms with fewer devices were tried and none kept its rows (slow restored edge at the sampler), so the next saving has to come from the benches.

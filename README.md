@@ -14,49 +14,53 @@ The IP runs from 1.62 to 1.98 V over -40 to 125 C. It takes a 250 MHz clock, a 0
 
 ## Results
 
-ring_core is drawn (layout/ring_core.py) and passes Magic DRC, KLayout DRC and netgen LVS. Unless a row says otherwise, every figure below comes from one `make check` in a clean clone of commit 7cfc022, which differs from this revision in its documents and plots only (`signoff run` on signoff/ringadc.toml and signoff/ring_core.toml), on the named bench. ringadc's benches simulate ring_core from its extracted layout and the other blocks from their schematics with estimated wire loads. ring_core's benches simulate the extracted core fed by the schematic front end. The model's rows come from the behavioural model, fitted by adc_model and adc_agreement at each corner and sample on that same circuit.
+ring_core is drawn (layout/ring_core.py) and passes Magic DRC, KLayout DRC and netgen LVS. Unless a row says otherwise, every figure below comes from one `make check` in a clean clone of commit 8e6e3b1, which differs from this revision in its documents only (`signoff run` on signoff/ringadc.toml and signoff/ring_core.toml), on the named bench. ringadc's benches simulate ring_core from its extracted layout and the other blocks from their schematics with estimated wire loads. ring_core's benches simulate the extracted core fed by the schematic front end. The model's rows come from the behavioural model, fitted by adc_model and adc_agreement at each corner and sample on that same circuit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Kv per ring, least chord of five inputs | at least 150 MHz/V | 182.2 | 162.3 | 199.9 | adc_dc |
-| Kv of the drawn core alone, clock held (kv; kv_ss_cold repeats it at ss_cold) | at least 150 MHz/V | 181.9 | 162.3 | 199.9 | core_dc |
-| Kv at 125 C (kv_ss_hot) | at least 150 MHz/V | | 163.9 | | adc_tuning |
-| Highest ring frequency | at most 120 MHz | 102.6 | 89.2 | 110.5 | adc_dc |
-| Highest ring frequency at -40 C (fmax_ff_cold) | at most 120 MHz | | | 111.0 | adc_tuning |
-| FDC count against tap edges, 100 clocks | at most 2 | 1 | 0 | 0 | adc_dc |
+| Kv per ring, least chord of five inputs | at least 150 MHz/V | 182.7 | 163.6 | 200.7 | adc_dc |
+| Kv of the drawn core alone, clock held (kv; kv_ss_cold repeats it at ss_cold) | at least 150 MHz/V | 182.4 | 162.9 | 200.6 | core_dc |
+| Kv at 125 C (kv_ss_hot) | at least 150 MHz/V | | 164.8 | | adc_tuning |
+| Highest ring frequency | at most 120 MHz | 102.7 | 89.2 | 111.1 | adc_dc |
+| Highest ring frequency at -40 C (fmax_ff_cold) | at most 120 MHz | | | 111.5 | adc_tuning |
+| FDC count against tap edges, 100 clocks | at most 2 | 1 | 1 | 0 | adc_dc |
 | The same with mismatch at 1.62 V, four samples at 0.6, 0.8 and 1.0 V (count_error_mismatch) | at most 2 | | | 1 | adc_counts |
-| Shortest restored tap phase | at least 4.1 ns | 4.67 | 5.13 | 4.26 | adc_dc |
-| Differential count span, 1.0 V less 0.6 V | at least 480 | 629 | 552 | 706 | adc_dc |
-| Fitted HD2 at -1 dBFS | at most -48 dBc | -63.7 | -61.2 | -77.9 | adc_dc |
-| Fitted HD3 at -1 dBFS | at most -48 dBc | -79.8 | -59.6 | -64.2 | adc_dc |
-| Fitted HD2 and HD3 at 1.62 V (hd2_fit_low_supply, hd3_fit_low_supply) | at most -48 dBc | | | -67.4, -63.2 | adc_tuning |
-| Power, decimator excluded | at most 1.6 mW | 0.98 | | | adc_dc |
-| Mid-input frequency shift, 1.62 to 1.98 V, worst of -40 and 125 C | at most 2 % | 0.40 | 0.29 | 0.44 | ring_supply |
-| Both rings at full swing after enable | at most 50 ns | 27.0 | 30.6 | 44.2 | ring_startup |
-| Tap edges not counted exactly once in the aperture sweep | 0 | 0 | 0 | 0 | fdc_aperture |
-| Slope near the equal-frequency input over the slope at 5 mV (lock_slope_ratio) | at least 0.8 | 1.0077 | 1.0135 | 1.0074 | ring_lock_zone |
-| SNDR in 2.5 MHz, -1 dBFS tone, whole circuit decimated by the RTL | at least 44 dB | 48.6 | 50.5 | 49.8 | adc_tone |
-| Third harmonic of that tone (printed only) | | -49.8 | -51.3 | -50.6 dBc | adc_tone |
-| Lowest -3 dB bandwidth of the ring currents (stretch, printed) | at least 2.5 MHz | 7.97 | 8.57 | 7.48 | fe_bandwidth |
-| SNDR in 2.5 MHz, -1 dBFS 200 kHz tone, 4096 words, model (sndr; sndr_ss_cold repeats it at ss_cold) | at least 44 dB | 55.96 | 53.21 | 56.26 | adc_model |
-| The same with mismatch, least of eight samples (sndr_mismatch) | at least 44 dB | 52.98 | | | adc_model |
-| The same, stretch goal (sndr_stretch) | at least 50 dB | 55.96 | 53.21 | 56.26 | adc_model |
-| Model against transistors, A minus B over 100 clocks at five inputs, share of span | at most 1 % | 0.318 | 0.181 | 0.283 | adc_agreement |
+| Shortest restored tap phase | at least 4.1 ns | 4.47 | 4.83 | 4.33 | adc_dc |
+| Restored tap edge at the sampler pin, slowest 10 to 90 % rise and fall (tap_rise, tap_fall; read at the deck's 200 ps step limit) | at most 0.4 ns | 0.33, 0.31 | 0.33, 0.32 | 0.33, 0.32 | adc_dc |
+| Latest FDC output change after the rising clk edge, whole circuit, five inputs (fdc_latest; open, signoff/pending) | at most 1.2 ns | 0.95 | 1.33 | 1.79 | adc_dc |
+| Differential count span, 1.0 V less 0.6 V | at least 480 | 630 | 554 | 711 | adc_dc |
+| Fitted HD2 at -1 dBFS | at most -48 dBc | -63.2 | -60.0 | -80.9 | adc_dc |
+| Fitted HD3 at -1 dBFS | at most -48 dBc | -77.2 | -61.4 | -64.6 | adc_dc |
+| Fitted HD2 and HD3 at 1.62 V (hd2_fit_low_supply, hd3_fit_low_supply) | at most -48 dBc | | | -70.8, -63.2 | adc_tuning |
+| Power, decimator excluded | at most 1.6 mW | 1.01 | | | adc_dc |
+| Mid-input frequency shift, 1.62 to 1.98 V, worst of -40 and 125 C | at most 2 % | 0.63 | 0.56 | 0.65 | ring_supply |
+| Both rings at full swing after enable | at most 50 ns | 26.5 | 30.3 | 44.7 | ring_startup |
+| Restored tap edges swept through the sampler's aperture and lost or read between rails at the decimator's edge (aperture_misses; open, signoff/pending) | 0 | 71 | 118 | 41 | fdc_window |
+| Slope near the equal-frequency input over the slope at 5 mV (lock_slope_ratio) | at least 0.8 | 0.990 | 0.998 | 1.006 | ring_lock_zone |
+| SNDR in 2.5 MHz, -1 dBFS tone in bin 3 of 64 words, whole circuit on transistors decimated by the RTL (ss_cold and ff_hot from an earlier circuit, see below) | at least 44 dB | 54.49 | 50.5 | 49.8 | adc_tone |
+| Third harmonic of that tone (printed only) | | -58.3 | -51.3 | -50.6 dBc | adc_tone |
+| The model on that tone's record, noise off, four start phases pooled (tone_model; ss_cold and ff_hot printed) | at least 44 dB | 53.66 | 51.98 | 56.26 | adc_model |
+| Transistor tone less the model on the same record, magnitude (goal tone_agreement_db) | at most 2 dB | 0.83 | | | adc_tone, adc_model |
+| Lowest -3 dB bandwidth of the ring currents (stretch, printed) | at least 2.5 MHz | 17.1 | 16.5 | 17.2 | fe_bandwidth |
+| SNDR in 2.5 MHz, -1 dBFS 200 kHz tone, 4096 words, model (sndr; sndr_ss_cold repeats it at ss_cold) | at least 44 dB | 55.18 | 52.92 | 55.97 | adc_model |
+| The same with mismatch, least of eight samples (sndr_mismatch) | at least 44 dB | 50.93 | | | adc_model |
+| The same, stretch goal (sndr_stretch) | at least 50 dB | 55.18 | 52.92 | 55.97 | adc_model |
+| Model against transistors, A minus B over 100 clocks at five inputs, share of span | at most 1 % | 0.317 | 0.181 | 0.141 | adc_agreement |
 | Model SQNR, ideal parameters, against the closed form's 57.2 dB | 55.7 to 58.7 dB | 58.34 | | | model_ideal |
 | SQNR gained when the band is halved, ideal parameters | 8 to 10 dB | 8.96 | | | model_ideal |
-| Untrimmed offset and gain error against the design gain of 9250 word/V, sigma of eight samples (offset_spread, gain_spread; stretch, printed) | | 5.76 mV, 1.91 % | | | adc_model |
-| Input-referred noise in 2.5 MHz, estimate from .noise (printed only) | | 137.9 | 131.6 | 148.8 uV | adc_model |
-| FDC output change after the rising clk edge, earliest and latest (fdc_window_early, fdc_window_late) | 0.25 to 1.2 ns | 0.372 to 1.019 | 0.532 to 0.823 | 0.294 to 1.161 ns | fdc_window |
+| Untrimmed offset and gain error against the design gain of 9250 word/V, sigma of eight samples (offset_spread, gain_spread; stretch, printed) | | 8.09 mV, 3.17 % | | | adc_model |
+| Input-referred noise in 2.5 MHz, estimate from .noise (printed only) | | 141.1 | 136.0 | 151.6 uV | adc_model |
+| FDC output change after the rising clk edge, tap edges swept to within 0.05 ps of the flip point, earliest and latest (fdc_window_early, fdc_window_late; the late one open, signoff/pending) | 0.25 to 1.2 ns | 0.366 to 2.757 | 0.505 to 3.503 | 0.295 to 2.352 ns | fdc_window |
 | Decimator against its reference model, mismatched words | 0 | 0 | | | decimator_bench |
 | Decimator output bits unknown after reset, Icarus | 0 | 0 | | | decimator_bench |
 | Decimator setup slack, worst of ss_100C_1v60 and ss_n40C_1v60, 5 % derate, routed | at least 0 ns | +0.431 | | | decimator_flow |
 | Decimator hold slack, worst of the slow corners and ff_n40C_1v95 | at least 0 ns | +0.194 | | | decimator_flow |
 | Detailed-route violations of the decimator | 0 | 0 | | | decimator_flow |
 | Input-referred offset, untrimmed (printed only) | | 1.8 | 1.6 | 2.0 mV | adc_dc |
-| Lowest ring frequency (printed only) | | 23.3 | 19.5 | 21.4 MHz | adc_dc |
+| Lowest ring frequency (printed only) | | 23.2 | 19.3 | 21.6 MHz | adc_dc |
 | Ring supply node over the span (printed only) | | 0.74 to 0.86 | 0.92 to 1.03 | 0.56 to 0.71 V | adc_dc |
 
-The tone runs at ss_cold and ff_hot come from `make tone-corners` at an earlier revision (commit 10c365c, doc/results/tone_corners.csv), outside CI, whose circuit and tone deck are this revision's apart from the deck's single ngspice thread. They were not rerun. Power is a row at tt only. fe_bandwidth simulates the front end alone (schematic). The corner crossings, the transistor mismatch run and the corner tones are tables in doc/results, each made at the revision that its first line and the datasheet name, on this revision's circuit. The decimator's rows are judged once, since no transistor corner bears on them, and its flow times the Liberty corners itself. signoff/pending is empty.
+The transistor tone at ss_cold and ff_hot comes from `make tone-corners` at commit 10c365c (doc/results/tone_corners.csv), outside CI, on the circuit before the buffered restorer and the shorter mirror, and it was not rerun on this circuit. At tt the same tone rose from 48.6 to 54.5 dB with these two changes. The model's figure on the tone's record is printed at every corner. Power is a row at tt only. fe_bandwidth simulates the front end alone (schematic). The corner crossings, the transistor mismatch run and the corner tones are tables in doc/results, each made at the revision that the datasheet names, and all three predate the buffered restorer and the shorter mirror. The decimator's rows are judged once, since no transistor corner bears on them, and its flow times the Liberty corners itself. signoff/pending holds three own rows, aperture_misses, fdc_window_late and fdc_latest: the first flip-flop of an FDC slice resolves a tap edge that lands within a few picoseconds of its flip point only after the decimator has read the bit, and the slice's interface is not yet changed (doc/design_notes.rst, late sampler resolution near the flip point). ringadc therefore ends SIGNOFF OPEN and ring_core SIGNOFF PASS.
 
 ## Use
 
@@ -81,7 +85,7 @@ The decimator's self-checking testbench in Icarus, and the kit's stock OpenROAD 
     make decimator-bench
     make flow
 
-The tests, the layout, then the sign-off run of every configuration in signoff/ side by side (this is what CI runs). The converter's configuration takes every core and the core's a quarter of them, at least one. A clean clone of commit 7cfc022 with an empty HOME took 27.9 minutes wall on 8 cores and 177.3 CPU minutes (user and system, 10635 s), exit 0, both configurations SIGNOFF PASS. On 2 cores the same split comes to about 91 to 100 minutes wall, computed from the per-run times of that run (it was not run on 2 cores):
+The tests, the layout, then the sign-off run of every configuration in signoff/ side by side (this is what CI runs). The core's configuration takes a quarter of the cores, at least one, and the converter's the rest, at least two. A clean clone of commit 8e6e3b1 with an empty HOME took 33.7 minutes wall on 8 cores and 194.3 CPU minutes (user and system, 11658 s), exit 0, with ringadc SIGNOFF OPEN on its three open rows and ring_core SIGNOFF PASS. That is over the 180 CPU minutes within which a 2-core machine lands the run inside 120 minutes: the buffered restorer made every run that holds the core about a third slower, and the savings made beside it did not cover that (doc/design_notes.rst, sign-off run over its CPU budget again). The 2-core wall time was not computed for this run:
 
     make check
 
