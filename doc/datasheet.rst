@@ -13,7 +13,7 @@ Each ring has five inverter stages on its own supply node, which its mirrored cu
                                      fold, 1/Rd fold reference)
     ibias --> bias_mirror --> tail, fold and cascode biases        clk --> clock_buffer --> 20 TSPC flip-flops;  en --> ring_core
 
-Figures in this datasheet name the bench and the run that made them, and say whether they come from the extracted layout, the schematic or the behavioural model. Unless a figure says otherwise it comes from ``make check`` in a clean clone of commit 7cfc022, whose circuits, benches and code are this revision's (``signoff run`` on signoff/ringadc.toml and signoff/ring_core.toml), in which ring_core is simulated from its extracted layout and the other blocks from their schematics with estimated wire loads. The model's figures come from curves, tap timing and noise fitted at the same corner and sample on that same circuit.
+Figures in this datasheet name the bench and the run that made them, and say whether they come from the extracted layout, the schematic or the behavioural model. Unless a figure says otherwise it comes from ``make check`` in a clean clone of commit 8e6e3b1, whose circuits, benches and code are this revision's (``signoff run`` on signoff/ringadc.toml and signoff/ring_core.toml), in which ring_core is simulated from its extracted layout and the other blocks from their schematics with estimated wire loads. The model's figures come from curves, tap timing and noise fitted at the same corner and sample on that same circuit.
 
 Ports
 -----

@@ -76,8 +76,8 @@ Second reading
    * - 2
      - A plain TSPC first stage can hold a mid level through the cycle, so the XOR reads the old value while the second flip-flop samples the new one, and the edge is lost for good rather than delayed. The error is not noise-shaped, and at about 1 ps of window it is under 0.1 event in 100 clocks, so count_error cannot see it.
      - medium
-     - Fixed. The first flip-flop of fdc_slice carries a clocked keeper that closes a latch around its output during the low clock phase only, so a marginal sample resolves before the next edge. Without the keeper a scratch sweep at tt left the sampled node 140 mV from mid-rail at the next edge for one offset. With it, every swept edge was counted exactly once at tt, ss_cold and ff_hot.
-     - fdc_aperture row aperture_misses at every corner (101 edges of each polarity 0.2 ps apart, centred on that polarity's flip point)
+     - Fixed. The first flip-flop of fdc_slice carries a clocked keeper that closes a latch around its output during the low clock phase only, so a marginal sample resolves before the next edge. Without the keeper a scratch sweep at tt left the sampled node 140 mV from mid-rail at the next edge for one offset. With it, every swept edge was counted exactly once at tt, ss_cold and ff_hot in the sweep of that time. The later sweep with the restorer's own edge, read where the decimator reads, still finds edges within a few picoseconds of the flip point that resolve after that read (review of the landed converter, finding 1), and that part stands open.
+     - fdc_window row aperture_misses at every corner (edges filled 0.2 ps apart through each flip region and narrowed to 0.05 ps at its upper end), open in signoff/pending
    * - 3
      - Separate noise figures for each ring understate the differential noise. Noise from the dividers, Rd and the pair reaches the rings in antiphase, so two independent sources give 1.41 n where the difference carries 2 n, and shared bias noise is counted as differential when it should cancel.
      - medium
@@ -197,7 +197,7 @@ Held once the specification stood, on the netlists, the sign-off run's waveforms
      - The ring currents follow the input through a pole that moves with the signal, and the model is static. The transistor tone at tt reads 48.6 dB with HD3 at -49.8 dBc in bin 3 of 64, where the model on the same record reads 56.2 to 58.8 dB, and HD3 falls to -61.8 dBc for a tone a third as fast.
      - high
      - Fixed. The mirror input and the ring sources are 0.5 um long, which halves the lag's swing over the span (design notes, ring currents lagged the input through a moving pole), and the model carries each ring's lag against the input, fitted from a step at each fit input at the bench's corner and sample.
-     - adc_model prints the model's SNDR and HD3 on adc_tone's own record (row tone_model at tt), the goal tone_agreement_db holds the two within 2 dB, make tone-corners sets them side by side at ss_cold and ff_hot, and make tone-dynamics runs the second tone frequency and the core alone
+     - adc_model prints the model's SNDR and HD3 on adc_tone's own record (row tone_model at tt), the goal tone_agreement_db holds the two within 2 dB, make tone-corners sets them side by side at ss_cold and ff_hot and make tone-dynamics runs the second tone frequency and the core alone, neither yet rerun on the final circuit (doc/results holds their earlier tables)
    * - 3
      - A fit run that stopped mid-transient could still give figures, because the fit failed only on a non-zero exit or a line beginning with "error", while ngspice writes the part of the record that it reached.
      - medium
