@@ -121,7 +121,7 @@ def audit(record, vdd, first=AUDIT_FIRST_CLOCK, count=CLOCKS - AUDIT_FIRST_CLOCK
     missing = [name for ring, tap in names for name in (f"v(fdc_{ring}{tap})", f"v(xdut.tap_{ring}{tap})") if name not in record]
     if missing:
         raise counting.MeasureError(f"the record holds no {', '.join(missing)}")
-    bits = np.stack([counting.fdc_bits(time, record[f"v(fdc_{ring}{tap})"], span.instants, vdd / 2) for ring, tap in names], axis=1)
+    bits = np.stack([counting.fdc_edges(time, record[f"v(fdc_{ring}{tap})"], span.instants, vdd / 2) for ring, tap in names], axis=1)
     edges = clock_edges(time, [record[f"v(xdut.tap_{ring}{tap})"] for ring, tap in names], rising, vdd / 2)
     figures = edge_audit(bits, edges)
     figures["fdc_delay_max_ns"] = output_delays(time, [record[f"v(fdc_{ring}{tap})"] for ring, tap in names], rising, vdd / 2) * 1e9
@@ -129,7 +129,7 @@ def audit(record, vdd, first=AUDIT_FIRST_CLOCK, count=CLOCKS - AUDIT_FIRST_CLOCK
 
 
 def decimated(bits, folder):
-    """The record's words from the RTL, for the bits of each ring (clocks x 5)."""
+    """The record's words from the RTL, for the reads of each ring's FDC outputs (reads x 5)."""
     words = decimate.replay(bits["a"], bits["b"], folder)
     if words.size < SETTLING_WORDS + WORDS:
         raise decimate.ReplayError(f"the decimator gave {words.size} words, {SETTLING_WORDS + WORDS} are needed")
@@ -152,13 +152,14 @@ def main():
     np.savetxt(folder / "words.txt", record_words, fmt="%d")
     result = tone_spectrum(record_words, bin_index)
 
-    # the same record with each FDC bit replaced by the parity of its tap's edges in that clock, which
-    # leaves out every edge that the FDC lost or moved
+    # the same record with each FDC read replaced by its tap at the rising clock edge before, which leaves out
+    # every edge that the FDC lost or moved
     rising = counting.crossings(record["time"], record["v(xdut.clk_int)"], vdd / 2, +1)
     rising = rising[(rising >= span.start) & (rising <= span.stop)]
-    parity = {ring: clock_edges(record["time"], [record[f"v(xdut.tap_{ring}{tap})"] for tap in range(converter.TAPS)], rising, vdd / 2) % 2
-              for ring in converter.RINGS}
-    edges_result = tone_spectrum(decimated(parity, folder / "replay_edges"), bin_index)
+    ideal = {ring: np.stack([counting.fdc_bits(record["time"], record[f"v(xdut.tap_{ring}{tap})"], rising, vdd / 2)
+                             for tap in range(converter.TAPS)], axis=1)
+             for ring in converter.RINGS}
+    edges_result = tone_spectrum(decimated(ideal, folder / "replay_edges"), bin_index)
     print(f"tone_bin = {bin_index}")
     print(f"word_peak = {np.max(np.abs(record_words))}")
     for name, value in audit(record, vdd).items():

@@ -17,7 +17,7 @@ def main():
     points = {}
     for level in LEVELS:
         record = read_wrdata(folder / f"adc_tuning_{level}")
-        span = converter.window(record, "v(xdut.clk_int)", vdd, FIRST_CLOCK, CLOCKS)
+        span = converter.window(record, "v(xdut.clk_int)", vdd, FIRST_CLOCK, CLOCKS, reads=False)
         ring_nodes(record, span, level)
         points[float(level)] = frequencies(record, vdd, span, level)
     for name, value in converter.curve_figures(points).items():

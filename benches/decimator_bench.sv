@@ -31,6 +31,11 @@ module decimator_bench;
   longint first_sum = 0;
   longint second_sum = 0;
   longint history [MaxClocks];
+  logic [4:0] last_a = '0;
+  logic [4:0] last_b = '0;
+
+  // the taps that the fdc bits carry; the stimulus gives edges, which toggle them
+  logic [9:0] taps = '0;
 
   decimator dut (.clk, .rst_n, .fdc_a, .fdc_b, .dout, .dout_valid);
 
@@ -61,10 +66,15 @@ module decimator_bench;
       since_release = 0;
       first_sum = 0;
       second_sum = 0;
+      last_a = '0;
+      last_b = '0;
     end else begin
       since_release++;
       clocks++;
-      first_sum += longint'(popcount(fdc_a)) - longint'(popcount(fdc_b));
+      // an edge is a tap that differs from the read before
+      first_sum += longint'(popcount(fdc_a ^ last_a)) - longint'(popcount(fdc_b ^ last_b));
+      last_a = fdc_a;
+      last_b = fdc_b;
       second_sum += first_sum;
       history[since_release] = second_sum;
     end
@@ -102,7 +112,7 @@ module decimator_bench;
     end
   endtask
 
-  // stimulus, one pair of bit vectors a clock
+  // stimulus, one pair of edge vectors a clock, put out as the taps that they toggle
   task automatic drive(input int count, input int pattern);
     logic [9:0] bits;
     for (int k = 0; k < count; k++) begin
@@ -118,7 +128,8 @@ module decimator_bench;
           bits = state[9:0];
         end
       endcase
-      #(FdcDelay) {fdc_a, fdc_b} = bits;
+      taps ^= bits;
+      #(FdcDelay) {fdc_a, fdc_b} = taps;
     end
   endtask
 

@@ -99,8 +99,10 @@ class Edge:
     """One judged tap edge.
 
     offset is the tap's mid crossing less its own clock's (the nearest rising clk_int crossing, numbered
-    as own), and phase_offset is the drive's offset from that same clock. reads are the output at the decimator's two
-    reads, the falling edges of clk after the own clock and after the next one.
+    as own), and phase_offset is the drive's offset from that same clock. reads are the output at the decimator's
+    reads at the falling edges of clk after the own clock and the two after it. The output is the tap as sampled
+    one clock before, so the first read holds the tap from before the edge, the second the tap at the own clock,
+    and the third the tap after the edge, and the decimator counts the edge at each change between reads.
     """
     group: str
     slice: int
@@ -114,12 +116,20 @@ class Edge:
     own: int = 0
 
     @property
+    def levels(self):
+        """The tap level that each read stands for, True for high."""
+        return tuple(read > self.vdd / 2 for read in self.reads)
+
+    @property
     def count(self):
-        return sum(read > self.vdd / 2 for read in self.reads)
+        """Changes the decimator counts from the tap's level before the edge through the three reads."""
+        sequence = (not self.rising,) + self.levels
+        return sum(before != after for before, after in zip(sequence, sequence[1:]))
 
     @property
     def late(self):
-        return self.reads[1] > self.vdd / 2 and not self.reads[0] > self.vdd / 2
+        """The edge reached the output one clock after its own: the second read still holds the old level."""
+        return self.levels[1] != self.rising and self.levels[2] == self.rising
 
     @property
     def clean(self):
@@ -265,10 +275,10 @@ def judge(record, drives, vdd):
             if rising != drive.rising:
                 raise counting.MeasureError(f"tap {index} crossed the wrong way at {instant * 1e9:.3f} ns")
             own = int(np.argmin(np.abs(clocks - instant)))
-            if own + 1 >= clocks.size:
+            if own + 2 >= clocks.size:
                 raise counting.MeasureError(f"the record ends before the clocks that read tap {index}'s edge at {instant * 1e9:.3f} ns")
             reads = []
-            for clock in clocks[own:own + 2]:
+            for clock in clocks[own:own + 3]:
                 later = falling[falling > clock]
                 if later.size == 0:
                     raise counting.MeasureError(f"the record ends before the falling clk edge that reads tap {index}")

@@ -120,8 +120,9 @@ def record_changes(record, vdd):
 
 
 def latest(edge, found):
-    """Latest change of the edge's output in the clock that the edge belongs to and the next one, or nan."""
-    lasts = [change.last for change in found[edge.slice] if edge.own <= change.clock <= edge.own + 1]
+    """Latest change of the edge's output in the two clocks after the one that the edge belongs to, where the
+    delayed copy brings it out, or nan."""
+    lasts = [change.last for change in found[edge.slice] if edge.own + 1 <= change.clock <= edge.own + 2]
     return max(lasts) if lasts else np.nan
 
 

@@ -50,6 +50,7 @@ module ringadc_model;
   logic [TAPS-1:0] first[2];
   logic [TAPS-1:0] second[2];
   logic [TAPS-1:0] fdc_a, fdc_b;
+  logic [TAPS-1:0] edges_a, edges_b;
   logic [12:0] dout;
   logic dout_valid;
 
@@ -110,20 +111,25 @@ module ringadc_model;
     phase[A] = wrap(phase[A] + period * rectify(lagged(A, x) + difference_noise / 2.0 + common_scale[A] * common_noise));
     phase[B] = wrap(phase[B] + period * rectify(lagged(B, x) - difference_noise / 2.0 + common_scale[B] * common_noise));
 
-    // FDC: sampling flip-flop, delayed copy, XOR
+    // FDC: sampling flip-flop, and its delayed copy on the pins
     for (int ring = A; ring <= B; ring++) begin
       first[ring] <= #(CLOCK_TO_Q) taps(ring);
       second[ring] <= #(CLOCK_TO_Q) first[ring];
     end
   end
 
-  assign fdc_a = first[A] ^ second[A];
-  assign fdc_b = ring_b_silent ? '0 : first[B] ^ second[B];
+  assign fdc_a = second[A];
+  assign fdc_b = ring_b_silent ? '0 : second[B];
 
   // outputs
   always @(negedge clk) begin
     if (running && counts_stream != 0 && clock_index >= 1 && clock_index <= clocks) begin
-      $fdisplay(counts_stream, "%0d %0d", $countones(fdc_a), $countones(fdc_b));
+      // the edges of the clock just ended, from the sampler and its copy; the decimator takes the same
+      // count a clock later, from two reads of the pins. icarus miscounts $countones of an expression
+      // passed to $fdisplay, so the edges go through a variable.
+      edges_a = first[A] ^ second[A];
+      edges_b = ring_b_silent ? '0 : first[B] ^ second[B];
+      $fdisplay(counts_stream, "%0d %0d", $countones(edges_a), $countones(edges_b));
     end
   end
 

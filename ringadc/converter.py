@@ -15,15 +15,24 @@ TONE_AMPLITUDE = FULL_SCALE * 10 ** (-1 / 20)
 
 @dataclasses.dataclass
 class Window:
-    """Clock-aligned counting window: count clocks from rising edge first, bits read at the falling edge after each."""
+    """Clock-aligned counting window of count clocks from rising edge start to rising edge stop.
+
+    Each FDC output carries its tap as sampled at the rising edge before, so the reads that hold the taps
+    at start through stop are at the falling edge after each of the count + 1 rising edges that follow
+    start: one read more than the clocks, and the last one a clock past stop.
+    """
 
     start: float
     stop: float
     instants: np.ndarray
 
 
-def window(record, clock, vdd, first, count):
-    rising = counting.clock_window(record["time"], record[clock], vdd / 2, first, count)
+def window(record, clock, vdd, first, count, reads=True):
+    """The window, with its reads unless reads is False: a bench that reads no FDC output needs no clock past stop."""
+    if not reads:
+        rising = counting.clock_window(record["time"], record[clock], vdd / 2, first, count)
+        return Window(rising[0], rising[-1], np.array([]))
+    rising = counting.clock_window(record["time"], record[clock], vdd / 2, first, count + 1)
     falling = counting.crossings(record["time"], record[clock], vdd / 2, -1)
     instants = []
     for edge in rising[1:]:
@@ -31,7 +40,7 @@ def window(record, clock, vdd, first, count):
         if later.size == 0:
             raise counting.MeasureError("the record ends before the falling clock edge that reads the last bits")
         instants.append(later[0])
-    return Window(rising[0], rising[-1], np.array(instants))
+    return Window(rising[0], rising[-2], np.array(instants))
 
 
 def ring_counts(record, ring, vdd, span, fdc="v(fdc_{ring}{tap})", tap="v(xdut.tap_{ring}{tap})"):
@@ -39,7 +48,7 @@ def ring_counts(record, ring, vdd, span, fdc="v(fdc_{ring}{tap})", tap="v(xdut.t
     bits = edges = 0
     for index in range(TAPS):
         output = record[fdc.format(ring=ring, tap=index)]
-        bits += int(np.sum(counting.fdc_bits(record["time"], output, span.instants, vdd / 2)))
+        bits += int(np.sum(counting.fdc_edges(record["time"], output, span.instants, vdd / 2)))
         crossing = counting.crossings(record["time"], record[tap.format(ring=ring, tap=index)], vdd / 2)
         edges += counting.edges_between(crossing, span.start, span.stop)
     return bits, edges

@@ -42,6 +42,14 @@ def fdc_bits(time, value, instants, level):
     return (sample(time, value, instants) > level).astype(int)
 
 
+def fdc_edges(time, value, instants, level):
+    """Edges that the decimator counts from one FDC output read at the given instants: 1 in each clock
+    between two reads that differ, one fewer than the instants."""
+    if len(instants) < 2:
+        raise MeasureError("edges need two or more reads")
+    return np.abs(np.diff(fdc_bits(time, value, instants, level)))
+
+
 def clock_window(time, clock, level, first, count):
     """Rising clock crossings number first to first + count, inclusive, so the window holds count clocks."""
     rising = crossings(time, clock, level, +1)

@@ -16,9 +16,10 @@ class ReplayError(RuntimeError):
 
 
 def replay(bits_a, bits_b, folder):
-    """Decimated words of the RTL for the per-clock FDC bits of rings A and B (arrays of shape clocks x 5).
+    """Decimated words of the RTL for the per-clock FDC reads of rings A and B (arrays of shape clocks x 5).
 
-    Bit k of each ring drives fdc_a[k] and fdc_b[k].
+    Each read is the ring's taps as the FDC puts them out, and the decimator counts the taps that change
+    between two reads. Bit k of each ring drives fdc_a[k] and fdc_b[k].
     """
     bits_a, bits_b = np.asarray(bits_a, int), np.asarray(bits_b, int)
     if bits_a.shape != bits_b.shape or bits_a.ndim != 2 or bits_a.shape[1] != 5 or not bits_a.size:

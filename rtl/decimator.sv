@@ -17,7 +17,7 @@ module decimator (
         popcount = {2'b00, bits[0]} + {2'b00, bits[1]} + {2'b00, bits[2]} + {2'b00, bits[3]} + {2'b00, bits[4]};
     endfunction
 
-    logic [4:0] fall_a, fall_b, bits_a, bits_b;
+    logic [4:0] fall_a, fall_b, bits_a, bits_b, last_a, last_b;
     logic [2:0] count_a, count_b;
     logic [3:0] difference;
     logic       difference_sign, difference_sign_late;
@@ -34,9 +34,9 @@ module decimator (
     logic [WIDTH-1:0] sample, sample_last, comb, comb_last;
 
     // input capture
-    // the fdc bits change 0.25 to 1.2 ns after the rising edge, about when this block's own clock tree
-    // delivers it, so they are captured on the falling edge and passed to the rising edge with no
-    // logic between.
+    // each fdc bit is a ring tap as sampled at the clock edge before. the bits change 0.25 to 1.2 ns
+    // after the rising edge, about when this block's own clock tree delivers it, so they are
+    // captured on the falling edge and passed to the rising edge with no logic between.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             fall_a <= '0;
@@ -47,19 +47,26 @@ module decimator (
         end
     end
 
-    // input register, popcount, difference
+    // input register, edges, popcount, difference
+    // a tap that differs between two successive reads made one edge in the clock between them. the
+    // first clock out of reset compares with zeros, which adds a constant to the first integrator that
+    // the combs remove by the third word.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             bits_a <= '0;
             bits_b <= '0;
+            last_a <= '0;
+            last_b <= '0;
             count_a <= '0;
             count_b <= '0;
             difference <= '0;
         end else begin
             bits_a <= fall_a;
             bits_b <= fall_b;
-            count_a <= popcount(bits_a);
-            count_b <= popcount(bits_b);
+            last_a <= bits_a;
+            last_b <= bits_b;
+            count_a <= popcount(bits_a ^ last_a);
+            count_b <= popcount(bits_b ^ last_b);
             difference <= {1'b0, count_a} - {1'b0, count_b};
         end
     end

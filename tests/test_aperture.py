@@ -33,8 +33,8 @@ def ramp(steps, time):
 
 def record(edges, settle=300e-12):
     """Clock, buffered clock, taps and ideal FDC outputs. edges maps a slice to (clock, tap offset) pairs,
-    rising first. An edge is caught by its own clock ahead of FLIP, else by the next, and the output is
-    high from settle after the catching clk_int edge until settle after the next one."""
+    rising first. An edge is caught by its own clock ahead of FLIP, else by the next, and the output takes
+    the tap's new level settle after the clk_int edge that follows the catching one."""
     time = np.arange(0.0, sweep.clock_mid(CLOCKS), 1e-12)
     clock_steps = [(0.0, 0.0)]
     for index in range(CLOCKS):
@@ -44,9 +44,10 @@ def record(edges, settle=300e-12):
     for index in range(sweep.SLICES):
         tap_steps, output_steps = [(0.0, 0.0)], [(0.0, 0.0)]
         for number, (clock, offset) in enumerate(edges.get(index, [])):
-            tap_steps.append((clk_int(clock) + offset, VDD if number % 2 == 0 else 0.0))
+            level = VDD if number % 2 == 0 else 0.0
+            tap_steps.append((clk_int(clock) + offset, level))
             caught = clock if offset < FLIP else clock + 1
-            output_steps += [(clk_int(caught) + settle, VDD), (clk_int(caught + 1) + settle, 0.0)]
+            output_steps.append((clk_int(caught + 1) + settle, level))
         columns[f"v(tap{index})"] = ramp(tap_steps, time)
         columns[f"v(fdc{index})"] = ramp(output_steps, time)
     return columns
@@ -105,13 +106,36 @@ def test_lost_tap_edge_fails():
         sweep.judge(record(EDGES), extra, VDD)
 
 
-def edge(offset, late, count=1, clean=True, first=False):
-    reads = (0.0, VDD) if late else (VDD, 0.0)
+def reads_for(rising, late=False, count=1, clean=True):
+    """The three reads of an edge's output: the new level from the second read, or from the third when late,
+    or never when count is 0; not clean puts the second read between rails."""
+    old, new = (0.0, VDD) if rising else (VDD, 0.0)
+    reads = (old, old, new) if late else (old, new, new)
     if count == 0:
-        reads = (0.0, 0.0)
+        reads = (old, old, old)
     if not clean:
-        reads = (0.5 * VDD, reads[1])
-    return sweep.Edge("high", 5, 4, True, 0.0, offset * 1e-12, reads, VDD, first)
+        reads = (reads[0], 0.5 * VDD, reads[2])
+    return reads
+
+
+def edge(offset, late, count=1, clean=True, first=False):
+    return sweep.Edge("high", 5, 4, True, 0.0, offset * 1e-12, reads_for(True, late, count, clean), VDD, first)
+
+
+def test_reads_counted_as_the_decimator_counts_them():
+    for rising in (True, False):
+        on_time = sweep.Edge("high", 5, 4, rising, 0.0, 0.0, reads_for(rising), VDD)
+        late = sweep.Edge("high", 5, 4, rising, 0.0, 0.0, reads_for(rising, late=True), VDD)
+        lost = sweep.Edge("high", 5, 4, rising, 0.0, 0.0, reads_for(rising, count=0), VDD)
+        between = sweep.Edge("high", 5, 4, rising, 0.0, 0.0, reads_for(rising, clean=False), VDD)
+        assert [(edge.count, edge.late, edge.clean) for edge in (on_time, late, lost)] == \
+            [(1, False, True), (1, True, True), (0, False, True)]
+        assert not between.clean and sweep.missed([on_time, late, lost, between]) == [lost, between]
+        # the same reads judged for the other polarity count the edge twice, as does an output that goes back
+        swapped = sweep.Edge("high", 5, 4, not rising, 0.0, 0.0, reads_for(rising), VDD)
+        assert swapped.count == 2
+        back = sweep.Edge("high", 5, 4, rising, 0.0, 0.0, (reads_for(rising)[0], reads_for(rising)[1], reads_for(rising)[0]), VDD)
+        assert back.count == 2 and sweep.missed([back]) == [back]
 
 
 def test_region_spans_the_misses_in_either_order():
@@ -198,7 +222,8 @@ def sampler(width):
             group = sweep.group_of(drive.slice)
             offset = drive.offset + SHIFT
             flip = FLIPS[group, drive.rising]
-            reads = (VDD, 0.0) if offset < flip else (0.5 * VDD, 0.0) if offset < flip + width else (0.0, VDD)
+            reads = reads_for(drive.rising) if offset < flip else reads_for(drive.rising, clean=False) \
+                if offset < flip + width else reads_for(drive.rising, late=True)
             edges.append(sweep.Edge(group, drive.slice, drive.clock, drive.rising, drive.offset, offset, reads, VDD,
                                     drive.first, drive.clock))
         return None, edges

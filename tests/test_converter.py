@@ -253,3 +253,47 @@ def test_latest_change_needs_every_output():
     del record["v(fdc_b3)"]
     with pytest.raises(KeyError):
         converter.fdc_latest_change(record, 1.8, span)
+
+
+def phase_record(frequency, lost=None, stop=80e-9, step=10e-12):
+    """One ring's taps at frequency, with a clock of 4 ns whose rising edges fall at 1 ns + 4k ns, and FDC outputs
+    that carry each tap as sampled at a rising edge, 0.5 ns after the next rising edge.
+    lost names a tap whose output stops changing after 40 ns."""
+    time = np.arange(0, stop, step)
+    record = {"time": time}
+    record["v(xdut.clk_int)"] = np.where(((time - 1e-9) / 4e-9) % 1.0 < 0.5, 1.8, 0.0) * (time >= 1e-9)
+    rising = 1e-9 + 4e-9 * np.arange(int(stop / 4e-9))
+    for index in range(converter.TAPS):
+        tap = np.where(((time * frequency - index / 10) % 1.0) < 0.5, 1.8, 0.0)
+        record[f"v(xdut.tap_a{index})"] = tap
+        sampled = np.interp(rising, time, tap)
+        held = np.searchsorted(rising + 4.5e-9, time, side="right") - 1
+        output = np.where(held >= 0, sampled[np.maximum(held, 0)], tap[0])
+        if lost == index:
+            output = np.where(time > 40e-9, output[np.searchsorted(time, 40e-9)], output)
+        record[f"v(fdc_a{index})"] = output
+    return record
+
+
+def test_ring_counts_from_phase_reads_known_answer():
+    record = phase_record(61e6)
+    span = converter.window(record, "v(xdut.clk_int)", 1.8, 2, 12)
+    assert span.instants.size == 13 and span.stop - span.start == pytest.approx(48e-9, abs=2e-11)
+    bits, edges = converter.ring_counts(record, "a", 1.8, span)
+    # 61 MHz over 48 ns is 2.93 periods, 10 edges a period over five taps
+    assert edges in (29, 30) and bits == edges
+
+
+def test_ring_counts_see_an_output_that_stops():
+    record = phase_record(61e6, lost=3)
+    span = converter.window(record, "v(xdut.clk_int)", 1.8, 2, 12)
+    bits, edges = converter.ring_counts(record, "a", 1.8, span)
+    # tap 3 makes an edge every 8.2 ns, and the three whose outputs would change after 40 ns are lost
+    assert edges - bits == 3
+
+
+def test_window_without_reads_needs_no_clock_past_its_end():
+    record = phase_record(61e6, stop=58.5e-9)
+    assert converter.window(record, "v(xdut.clk_int)", 1.8, 2, 12, reads=False).instants.size == 0
+    with pytest.raises(MeasureError):
+        converter.window(record, "v(xdut.clk_int)", 1.8, 2, 12)

@@ -36,6 +36,15 @@ def test_fdc_bits_read_at_instants():
     assert list(counting.fdc_bits(time, value, instants, 0.9)) == [1, 0, 1, 0]
 
 
+def test_fdc_edges_from_successive_reads():
+    time, value = square(125e6, stop=40e-9)
+    # reads 1, 0, 1, 0 and then 1, 1: three changes, then none
+    assert list(counting.fdc_edges(time, value, np.array([1e-9, 5e-9, 9e-9, 13e-9]), 0.9)) == [1, 1, 1]
+    assert list(counting.fdc_edges(time, value, np.array([1e-9, 9e-9]), 0.9)) == [0]
+    with pytest.raises(counting.MeasureError):
+        counting.fdc_edges(time, value, np.array([1e-9]), 0.9)
+
+
 def test_sampling_outside_record_fails():
     time, value = square(125e6, stop=40e-9)
     with pytest.raises(counting.MeasureError):

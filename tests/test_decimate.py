@@ -5,11 +5,17 @@ from ringadc.decimate import RATIO, ReplayError, replay, sinc2
 
 
 def bits_for(counts, generator):
-    """Five FDC bits per clock whose popcount is the given count."""
+    """Five FDC reads per clock, of taps of which the given count change from one read to the next."""
     rows = np.zeros((len(counts), 5), int)
     for index, count in enumerate(counts):
         rows[index, generator.choice(5, size=count, replace=False)] = 1
-    return rows
+    return np.bitwise_xor.accumulate(rows, axis=0)
+
+
+def test_reads_are_taps_not_edges(tmp_path):
+    # taps that never change give no count, however many of them read 1
+    words = replay(np.ones((300, 5), int), np.zeros((300, 5), int), tmp_path)
+    assert np.all(words[4:] == 0)
 
 
 def test_constant_difference_gives_625_per_count(tmp_path):

@@ -117,12 +117,15 @@ def test_bad_record_fails(name):
 
 def test_late_span_takes_the_widest_late_offsets():
     def edge(offset, own, slice_index=0):
-        return fdc_sweep.Edge("high", slice_index, own, True, 0.0, offset, (0.0, 0.0), VDD, own=own)
+        return fdc_sweep.Edge("high", slice_index, own, True, 0.0, offset, (0.0, 0.0, 0.0), VDD, own=own)
 
-    found = {0: [window.Change(True, 0.3e-9, 2.1e-9, np.nan, 4), window.Change(False, 0.3e-9, 0.5e-9, np.nan, 7),
-                 window.Change(True, 0.3e-9, 1.5e-9, np.nan, 9), window.Change(True, 0.3e-9, 0.6e-9, np.nan, 12)]}
+    # the output changes in the clock after the edge's own, or in the one after that when caught late
+    found = {0: [window.Change(True, 0.3e-9, 2.1e-9, np.nan, 5), window.Change(False, 0.3e-9, 0.5e-9, np.nan, 8),
+                 window.Change(True, 0.3e-9, 1.5e-9, np.nan, 10), window.Change(True, 0.3e-9, 0.6e-9, np.nan, 12),
+                 window.Change(True, 0.3e-9, 1.9e-9, np.nan, 15)]}
     edges = [edge(-14e-12, 4), edge(-13e-12, 6), edge(-11e-12, 8), edge(-10e-12, 12)]
-    # edges at -14 and -11 ps change late (the second in the clock after its own), the others by 0.6 ns
+    # edges at -14 and -11 ps change late, the others by 0.6 ns; the change at clock 12 belongs to no edge, and
+    # the one at clock 15 to an edge of clock 12 read two clocks on, which the decimator does not wait for
     assert window.late_span([edges], [found]) == pytest.approx(3e-12, abs=1e-16)
     assert window.late_span([list(reversed(edges))], [found]) == pytest.approx(3e-12, abs=1e-16)
     assert window.late_span([edges[1:2]], [found]) == 0.0
@@ -148,8 +151,13 @@ def bench_environment(monkeypatch, tmp_path):
         monkeypatch.setenv(name, value)
 
 
-def sweep_result(gap, reads):
-    edges = [fdc_sweep.Edge(group, 0, 4, rising, 0.0, offset, reads if offset == 0.0 else (VDD, 0.0), VDD, own=4)
+def sweep_result(gap, between):
+    """One run of the sweep whose edges at offset 0 are read between rails at the second read when between."""
+    def reads(rising, offset):
+        old, new = (0.0, VDD) if rising else (VDD, 0.0)
+        return (old, 0.5 * VDD, new) if between and offset == 0.0 else (old, new, new)
+
+    edges = [fdc_sweep.Edge(group, 0, 4, rising, 0.0, offset, reads(rising, offset), VDD, own=4)
              for group in ("low", "high") for rising in (True, False) for offset in (-1e-12, 0.0)]
     regions = {(edge.group, edge.rising): (edge, edge) for edge in edges}
     return lambda *args, **keywords: ([("search0", record(0.40e-9, 0.55e-9), edges)], regions, gap)
@@ -157,7 +165,7 @@ def sweep_result(gap, reads):
 
 def test_bench_prints_both_benches_figures(monkeypatch, tmp_path, capsys):
     bench_environment(monkeypatch, tmp_path)
-    monkeypatch.setattr(fdc_sweep, "sweep", sweep_result(0.3e-12, (0.5 * VDD, 0.0)))
+    monkeypatch.setattr(fdc_sweep, "sweep", sweep_result(0.3e-12, True))
     window.main()
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert printed["aperture_misses"] == "4" and printed["aperture_offsets"] == "8"
@@ -167,7 +175,7 @@ def test_bench_prints_both_benches_figures(monkeypatch, tmp_path, capsys):
 
 def test_gap_without_a_miss_fails_after_the_window(monkeypatch, tmp_path, capsys):
     bench_environment(monkeypatch, tmp_path)
-    monkeypatch.setattr(fdc_sweep, "sweep", sweep_result(0.3e-12, (VDD, 0.0)))
+    monkeypatch.setattr(fdc_sweep, "sweep", sweep_result(0.3e-12, False))
     with pytest.raises(MeasureError, match="gap of 0.30 ps"):
         window.main()
     out = capsys.readouterr().out

@@ -44,9 +44,45 @@ def test_tone_spectrum_refuses_flat_record():
 
 # lost edges
 
-def test_audit_of_case_record():
-    record = read_wrdata(CASES / "tone_audit.data")
-    figures = tone.audit(record, VDD, 0, 12)
+RISING = 2.05e-9 + 4e-9 * np.arange(15)
+
+
+def audit_record():
+    """Clock, taps and FDC outputs over 15 clocks, every edge 0.1 ns long, rising clock edges at RISING.
+
+    Each output is its tap as sampled at a rising edge, changing 0.5 ns after the next one. Tap a0 makes edges
+    in clocks 0, 2, 4, 6 and 8. The output of the edge in clock 4 changes one clock late (a slip), and the one of
+    the edge in clock 8 never (a lost edge). Output b2, whose tap stays low, rises 1.7 ns after the rising edge
+    of clock 11 (an extra bit in clock 9). Tap b0 stays high. The others stay low.
+    """
+    time = np.arange(0.0, 62e-9, 0.05e-9)
+
+    def wave(start, steps):
+        points_time, points_level = [0.0], [start]
+        for instant, level in steps:
+            points_time += [instant - 0.05e-9, instant + 0.05e-9]
+            points_level += [points_level[-1], level]
+        return np.interp(time, points_time + [time[-1]], points_level + [points_level[-1]])
+
+    clock = []
+    for edge in RISING:
+        clock += [(edge, VDD), (edge + 2e-9, 0.0)]
+    record = {"time": time, "v(xdut.clk_int)": wave(0.0, clock)}
+    for ring in ("a", "b"):
+        for tap in range(5):
+            level = VDD if (ring, tap) == ("b", 0) else 0.0
+            record[f"v(xdut.tap_{ring}{tap})"] = wave(level, [])
+            record[f"v(fdc_{ring}{tap})"] = wave(level, [])
+    record["v(xdut.tap_a0)"] = wave(0.0, [(5.0e-9, VDD), (13.0e-9, 0.0), (21.0e-9, VDD), (29.5e-9, 0.0), (37.0e-9, VDD)])
+    late = 0.5e-9
+    record["v(fdc_a0)"] = wave(0.0, [(RISING[2] + late, VDD), (RISING[4] + late, 0.0), (RISING[7] + late, VDD),
+                                     (RISING[8] + late, 0.0)])
+    record["v(fdc_b2)"] = wave(0.0, [(RISING[11] + 1.7e-9, VDD)])
+    return record
+
+
+def test_audit_known_answer():
+    figures = tone.audit(audit_record(), VDD, 0, 12)
     assert figures["lost_edges"] == 1
     assert figures["edge_slips"] == 1
     assert figures["extra_bits"] == 1
@@ -55,13 +91,25 @@ def test_audit_of_case_record():
     assert figures["fdc_delay_max_ns"] == pytest.approx(1.7, abs=0.01)
 
 
-def test_audit_refuses_record_without_taps(tmp_path):
-    lines = (CASES / "tone_audit.data").read_text().splitlines()
-    header = lines[0].split()
-    keep = [index for index, name in enumerate(header) if name != "v(xdut.tap_b3)"]
-    (tmp_path / "short").write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
+def test_audit_of_ideal_outputs_finds_nothing():
+    record = audit_record()
+    ideal = []
+    for edge in (5.0e-9, 13.0e-9, 21.0e-9, 29.5e-9, 37.0e-9):
+        caught = RISING[RISING > edge][0]
+        ideal.append(caught + 4.5e-9)
+    levels = np.where(np.arange(5) % 2 == 0, VDD, 0.0)
+    steps = np.searchsorted(ideal, record["time"], side="right")
+    record["v(fdc_a0)"] = np.where(steps == 0, 0.0, levels[np.maximum(steps - 1, 0)])
+    record["v(fdc_b2)"] = np.zeros_like(record["time"])
+    figures = tone.audit(record, VDD, 0, 12)
+    assert (figures["lost_edges"], figures["edge_slips"], figures["extra_bits"], figures["edge_clocks_differing"]) == (0, 0, 0, 0)
+
+
+def test_audit_refuses_record_without_taps():
+    record = audit_record()
+    del record["v(xdut.tap_b3)"]
     with pytest.raises(MeasureError, match="tap_b3"):
-        tone.audit(read_wrdata(tmp_path / "short"), VDD, 0, 12)
+        tone.audit(record, VDD, 0, 12)
 
 
 def test_audit_refuses_garbled_record():
