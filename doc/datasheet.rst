@@ -1,7 +1,7 @@
 eurhythm-ringadc datasheet
 ==========================
 
-eurhythm-ringadc digitizes a core supply rail of 0.6 to 1.0 V into a 13-bit signed word at 10 MS/s. The rail and a 0.8 V reference are each divided by three and drive a degenerated lvt PMOS pair, whose folded currents are mirrored with a gain of two into two 5-stage current-fed ring oscillators. Ring A speeds up and ring B slows down as the rail rises. Each of the ten ring taps is restored to full swing and sampled at 250 MHz by two TSPC flip-flops whose XOR marks a tap edge, so each ring gives five FDC bits a clock whose sum counts that ring's phase advance. The decimator subtracts the counts of ring B from those of ring A and filters the difference with a sinc-squared decimator by 25, so the word is positive for a rail above the reference and the quantization noise is first-order shaped.
+eurhythm-ringadc digitizes a core supply rail of 0.6 to 1.0 V into a 13-bit signed word at 10 MS/s. The rail and a 0.8 V reference are each divided by three and drive a degenerated lvt PMOS pair, whose folded currents are mirrored with a gain of two into two 5-stage current-fed ring oscillators. Ring A speeds up and ring B slows down as the rail rises. Each of the ten ring taps is restored to full swing and sampled at 250 MHz by a TSPC flip-flop, and a second flip-flop's copy of that sample, one clock later, is the FDC output, so each ring gives five FDC bits a clock that hold its taps. The decimator counts the bits that differ from its previous read, which is that ring's phase advance over the clock, and subtracts the count of ring B from that of ring A and filters the difference with a sinc-squared decimator by 25, so the word is positive for a rail above the reference and the quantization noise is first-order shaped.
 
 Each ring has five inverter stages on its own supply node, which its mirrored current source feeds. Each stage output is loaded by the gate of an lvt NMOS, so the stage load follows the gate oxide rather than the MIM capacitor corner. Each restorer is a latch with cascoded pull-downs, a skewed inverter whose slow rising edge on an internal node balances the ring's high and low phases, and a two-inverter buffer that drives the tap with a sharp edge both ways. The mirror input and the ring sources are 32 by 0.5 um, short so that the gate charge on the mirror node leaves the ring currents a lag of about 11 ns at mid input. ring_core holds both rings, their restorers, stop switches and dummies, and the output current sources, and is drawn (layout/ring_core.py). The other blocks are schematics.
 
@@ -44,7 +44,7 @@ Ports
      - high runs both rings; low holds one tap of each ring low
    * - fdc_a0 to fdc_a4, fdc_b0 to fdc_b4
      - logic outputs
-     - FDC bits of rings A and B, changing 0.27 ns or more after each rising edge at clk (see Timing)
+     - FDC bits of rings A and B, each a tap as sampled at the rising edge before, changing 0.26 ns or more after each rising edge at clk (see Timing)
    * - rst_n
      - decimator input
      - asynchronous reset, active low
@@ -55,7 +55,7 @@ Ports
 Timing
 ------
 
-The clock at clk drives the clock buffer of the FDC slices and the decimator's own clock tree. Each FDC output changes at most once a clock, after the clock buffer, the TSPC clock-to-q and the XOR. The decimator takes the FDC bits on the falling edge of its clock and passes them to the rising edge with no logic between, so the bits need only be settled before the falling edge.
+The clock at clk drives the clock buffer of the FDC slices and the decimator's own clock tree. Each FDC output changes at most once a clock, after the clock buffer, the delayed copy's TSPC clock-to-q and two inverters. The decimator takes the FDC bits on the falling edge of its clock and passes them to the rising edge with no logic between, so the bits need only be settled before the falling edge.
 
 .. list-table:: FDC output window after the rising edge at clk, tap edges from the restorer swept to within 0.05 ps of each flip point (fdc_window, schematic slices and clock buffer)
    :header-rows: 1
@@ -83,7 +83,7 @@ The clock at clk drives the clock buffer of the FDC slices and the decimator's o
 
 An edge that reaches the sampler more than a few picoseconds from its flip point changes the FDC output 0.27 to about 1 ns after the rising edge. An edge within that window leaves the first flip-flop between states, because it does not regenerate while clk is high, and the keeper resolves it only after clk falls. The output then changes as late as 3.5 ns, after the decimator has taken the bit on the falling edge, and the edge is lost from the count for good. Over a clock of 4 ns that window is 2.4 to 6.1 ps of tap offset, roughly 1 edge in 650 to 1700, and in the whole circuit adc_dc saw the latest change at 0.95, 1.33 and 1.79 ns at tt, ss_cold and ff_hot. Rows fdc_window_late, aperture_misses and fdc_latest stand open in signoff/pending for this reason. With ff transistors at 1.98 V and -40 C the earliest change is 0.275 ns (fdc_window, row fdc_window_early_cold). The decimator's constraints take the bits as changing from 0.25 to 1.20 ns after the rising edge.
 
-dout and dout_valid change on rising clk edges, and dout_valid is high for one clock in 25. A single count in the FDC bits at clock n reaches the words strobed at clocks n + 76 and n + 101, and the group delay from the FDC bits to the word is 82 clocks (328 ns), of which 24 are the sinc-squared filter's own (an Icarus run of rtl/decimator.sv with one count, a scratch bench not kept). The first four words after rst_n is released hold the filter's fill from zero.
+dout and dout_valid change on rising clk edges, and dout_valid is high for one clock in 25. A single count in the FDC bits at clock n (one bit that differs from its read at clock n - 1) reaches the words strobed at clocks n + 76 and n + 101, and the group delay from the FDC bits to the word is 82 clocks (328 ns), of which 24 are the sinc-squared filter's own (an Icarus run of rtl/decimator.sv with one count, a scratch bench not kept, made when the bits were edge markers; the decimator counts the changed bits in the stage that counted the markers, and decimator_bench holds the words to its reference with the same latency). A tap edge reaches the FDC bits one clock after the rising edge that samples it, so from the tap the delay is one clock longer. The first four words after rst_n is released hold the filter's fill from zero.
 
 The decimator was placed and routed by the kit's stock OpenROAD flow for sky130hd (``make flow``, decimator_flow) and timed one Liberty corner at a time with a 5 % derate. It holds 632 cells in 7506 um2 and routes with no violation.
 
@@ -357,7 +357,7 @@ The bias and transconductor take about 1 us to settle from power-up, because pbi
 Behavioural model
 -----------------
 
-The model (model/ringadc_model.sv, run in Icarus with rtl/decimator.sv) advances one phase integrator a ring every clock by the ring's mean frequency over that clock. Each ring's frequency follows its static curve through a first-order lag whose time constant depends on the input, f[n+1] = F(x) + (f[n] - F(x)) exp(-T / tau(x)), taken exactly over a clock with the input held. The lag stands for the mirror node and the ring's own supply node, whose impedances fall as the ring current rises, so the time constant is longest where the ring is slowest. A ring whose lag is the same at every input only delays the word, and the lag's change over the span gives the third harmonic that grows with the tone frequency. Each ring has five taps, each high over its own fitted share of the ring's phase, and each tap has an FDC (a sample at the clock, a delayed copy and their XOR) whose bits feed the decimator RTL unchanged. Long records (the 4096-word tones at every corner and sample, and the sweeps below) use the model, because a tone of that length on transistors would take days.
+The model (model/ringadc_model.sv, run in Icarus with rtl/decimator.sv) advances one phase integrator a ring every clock by the ring's mean frequency over that clock. Each ring's frequency follows its static curve through a first-order lag whose time constant depends on the input, f[n+1] = F(x) + (f[n] - F(x)) exp(-T / tau(x)), taken exactly over a clock with the input held. The lag stands for the mirror node and the ring's own supply node, whose impedances fall as the ring current rises, so the time constant is longest where the ring is slowest. A ring whose lag is the same at every input only delays the word, and the lag's change over the span gives the third harmonic that grows with the tone frequency. Each ring has five taps, each high over its own fitted share of the ring's phase, and each tap has an FDC (a sample at the clock and its delayed copy, which is the output) whose bits feed the decimator RTL unchanged. Long records (the 4096-word tones at every corner and sample, and the sweeps below) use the model, because a tone of that length on transistors would take days.
 
 adc_model fits the model once for every corner and mismatch sample, in one ngspice run of the front end and the extracted ring_core with the FDC slices' input stages as tap loads and the clock held. Five DC inputs from 0.6 to 1.0 V give each ring's frequency from a straight-line fit through its tap edges after start-up, over 250 ns at the span's ends and at 0.8 V and 160 ns at 0.7 and 0.9 V, and the polynomial of fourth degree in vin - 0.8 V through the five points is the ring's curve. Each tap's rising edge and high share are read against tap 0 at 0.8 V. The ten tap edges of a period sit within 3.0, 5.0 and 0.3 % of a period of even spacing at tt, ss_cold and ff_hot (tap_edge_skew_pct).
 

@@ -181,9 +181,18 @@ Late sampler resolution near the flip point
 
 The sharp restored edge did not remove the late FDC outputs. fdc_window now drives every slice from the restorer's subcircuit at the ring's swing and edge rate, sweeps the tap edges through each flip point at 0.2 ps and to within 0.05 ps of its upper end, and reads q at the falling edge of the clk pin where the decimator takes it. Outputs still change up to 2.76 ns after the rising edge at tt, 3.50 ns at ss_cold and 2.35 ns at ff_hot, and 71, 118 and 41 swept edges are lost or read between rails (scratch runs fdcmerge/tt, ss_cold and ff_hot). The first TSPC flip-flop does not regenerate while clk is high, so a tap edge a few picoseconds from the flip point leaves sample_b at a middle level until the keeper resolves it after clk falls, after the decimator has read the bit. The edge is then lost for good, because the delayed copy takes the resolved value at the next edge. About 2 to 9 ps of tap offset in each 4 ns clock does this, which is the 1 in 1000 to 4000 rate seen in the whole circuit.
 
-A later capture on the rising edge would race the decimator's clock tree (FDC bits raced the decimator's clock tree), so the fix belongs in the slice, for example an output taken from the delayed copy once the keeper has resolved it. The rows aperture_misses, fdc_window_late and fdc_latest stay open until then.
+A later capture on the rising edge would race the decimator's clock tree (FDC bits raced the decimator's clock tree), so the fix belongs in the slice: its output now comes from the delayed copy (FDC output taken from the delayed copy, below).
 
 The aperture and window figures come from one sweep in fdc_window, which CI runs at tt, ss_cold, ff_hot and ff_hot at -40 C, about 18 CPU minutes against about 35 for the two separate benches. Both the miss count and the latest change grow as the sweep probes closer to the flip point, so they describe the sweep's density as well as the circuit.
+
+FDC output taken from the delayed copy
+--------------------------------------
+
+Each slice put out the XOR of its sample and the sample's delayed copy, an edge marker that the decimator read once, on the falling edge, so a sample still resolving at that edge lost its edge for good. The slice now puts out the delayed copy alone, through two inverters, and the decimator marks an edge wherever two successive reads differ. A sample that resolves late then has the whole low phase, with the keeper closed, to settle before the delayed copy takes it at the next rising edge, and the pin changes one TSPC clock-to-q and two inverters after that edge whatever the sample did. Should the copy itself be read between rails, the next read is of a settled copy, so an edge moves by one clock and is never lost or doubled: the reads carry the ring's phase, not its edges. The XOR's eight devices go and one inverter comes in, 28 devices a slice against 34, and the count reaches the word one clock later from the tap; from the FDC pins the decimator's latency is unchanged.
+
+With one output inverter the earliest change came 0.232 ns after the clk pin's edge with ff transistors at 1.98 V and -40 C, under the decimator's 0.25 ns hold bound, so the output has two inverters, the first of minimum size; the earliest change is then 0.265 ns there (scratch runs fw_ff and fw_ff2 of fdc_window). In scratch runs of fdc_window the sweep through each flip point, filled to 0.2 ps and narrowed to 0.05 ps at its upper end, found no edge lost or read between rails, at ss_cold (8 runs, 480 edges) and at ff_hot (9 runs, 540 edges, and 6 runs at -40 C). The latest output change was 0.600 ns at ss_cold and 0.321 ns at ff_hot, against 3.50 and 2.35 ns before. adc_dc at tt took 345 CPU s against 409 s before (scratch run dc_tt, one inverter), and ring_lock_zone at tt 421 s.
+
+Icarus miscounted ``$countones`` of an XOR expression passed straight to ``$fdisplay`` (6 for 00000, seen while the model's count line was rewritten), so the model takes the XOR into a variable first.
 
 Ring currents lagged the input through a moving pole
 ----------------------------------------------------

@@ -76,8 +76,8 @@ Second reading
    * - 2
      - A plain TSPC first stage can hold a mid level through the cycle, so the XOR reads the old value while the second flip-flop samples the new one, and the edge is lost for good rather than delayed. The error is not noise-shaped, and at about 1 ps of window it is under 0.1 event in 100 clocks, so count_error cannot see it.
      - medium
-     - Fixed. The first flip-flop of fdc_slice carries a clocked keeper that closes a latch around its output during the low clock phase only, so a marginal sample resolves before the next edge. Without the keeper a scratch sweep at tt left the sampled node 140 mV from mid-rail at the next edge for one offset. With it, every swept edge was counted exactly once at tt, ss_cold and ff_hot in the sweep of that time. The later sweep with the restorer's own edge, read where the decimator reads, still finds edges within a few picoseconds of the flip point that resolve after that read (review of the landed converter, finding 1), and that part stands open.
-     - fdc_window row aperture_misses at every corner (edges filled 0.2 ps apart through each flip region and narrowed to 0.05 ps at its upper end), open in signoff/pending
+     - Fixed. The first flip-flop of fdc_slice carries a clocked keeper that closes a latch around its output during the low clock phase only, so a marginal sample resolves before the next edge. Without the keeper a scratch sweep at tt left the sampled node 140 mV from mid-rail at the next edge for one offset. The later sweep with the restorer's own edge, read where the decimator reads, found edges within a few picoseconds of the flip point that resolved after that read (review of the landed converter, finding 1). The slice's output is now the delayed copy, which takes the sample only after the keeper has had the low phase to resolve it, and the decimator counts the bits that change between reads, so an edge can move by one clock but not be lost.
+     - fdc_window row aperture_misses at every corner (edges filled 0.2 ps apart through each flip region and narrowed to 0.05 ps at its upper end)
    * - 3
      - Separate noise figures for each ring understate the differential noise. Noise from the dividers, Rd and the pair reaches the rings in antiphase, so two independent sources give 1.41 n where the difference carries 2 n, and shared bias noise is counted as differential when it should cancel.
      - medium
@@ -171,7 +171,7 @@ A review of the timing between the FDC slices and the decimator, made when the d
    * - 1
      - The FDC bits change after the clock buffer, the TSPC clock-to-q and the XOR, 0.27 to 1.16 ns after the rising edge at the clk pin, and the decimator's input register captured them on the rising edge of its own clock tree, whose insertion delay is of the same size. That is a hold race at every edge, and the replay bench, with ideal delays, cannot see it.
      - high
-     - The decimator takes the FDC bits on the falling edge and passes them to the rising edge with no logic between. The flow's input delays bound the FDC output window, 0.25 ns at least and 1.20 ns at most after the rising edge.
+     - The decimator takes the FDC bits on the falling edge and passes them to the rising edge with no logic between. The flow's input delays bound the FDC output window, 0.25 ns at least and 1.20 ns at most after the rising edge. Since the slice puts out its delayed copy, the bits change after that copy's clock-to-q and two inverters, and the decimator's edge count (an XOR of two successive reads) sits after the rising-edge register.
      - fdc_window rows fdc_window_early and fdc_window_late at every corner and fdc_window_early_cold at ff, 1.98 V, -40 C; make crossings BENCHES=fdc_window (doc/results); decimator_flow rows setup_slack and hold_slack
 
 Review of the landed converter

@@ -1,6 +1,6 @@
 # eurhythm-ringadc
 
-eurhythm-ringadc is a supply-droop digitizer IP for SKY130. It watches a processor or accelerator core rail of 0.6 to 1.0 V and turns it into a 13-bit signed word at 10 MS/s. The converter is an open-loop, pseudo-differential ring-oscillator ADC with a multiphase frequency-to-digital (FDC) quantizer. Two 5-stage current-fed rings are driven by complementary currents from one folded transconductor, every ring tap is restored to full swing and sampled at 250 MHz by a pair of TSPC flip-flops whose XOR marks an edge, and a sinc-squared decimator by 25 turns the difference of the two rings' counts into the output word. The difference cancels even-order tuning distortion, and the quantization noise is first-order shaped (Yoder, Ismail and Khalil, VCO-Based Quantizers Using Frequency-to-Digital and Time-to-Digital Converters, section 2.2).
+eurhythm-ringadc is a supply-droop digitizer IP for SKY130. It watches a processor or accelerator core rail of 0.6 to 1.0 V and turns it into a 13-bit signed word at 10 MS/s. The converter is an open-loop, pseudo-differential ring-oscillator ADC with a multiphase frequency-to-digital (FDC) quantizer. Two 5-stage current-fed rings are driven by complementary currents from one folded transconductor, every ring tap is restored to full swing and sampled at 250 MHz by a TSPC flip-flop whose delayed copy is the FDC output, the decimator counts the taps that change between two successive reads, and its sinc-squared filter by 25 turns the difference of the two rings' counts into the output word. The difference cancels even-order tuning distortion, and the quantization noise is first-order shaped (Yoder, Ismail and Khalil, VCO-Based Quantizers Using Frequency-to-Digital and Time-to-Digital Converters, section 2.2).
 
 ```
  vin --200R--> divider --va--+                       +--> ring_core A --> 5 restored taps --> fdc_slice x5 --> fdc_a[4:0] --+
