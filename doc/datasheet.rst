@@ -13,7 +13,7 @@ Each ring has five inverter stages on its own supply node, which its mirrored cu
                                      fold, 1/Rd fold reference)
     ibias --> bias_mirror --> tail, fold and cascode biases        clk --> clock_buffer --> 20 TSPC flip-flops;  en --> ring_core
 
-Figures in this datasheet name the bench and the run that made them, and say whether they come from the extracted layout, the schematic or the behavioural model. Unless a figure says otherwise it comes from ``make check`` in a clean clone of commit 8e6e3b1, whose circuits, benches and code are this revision's (``signoff run`` on signoff/ringadc.toml and signoff/ring_core.toml), in which ring_core is simulated from its extracted layout and the other blocks from their schematics with estimated wire loads. The model's figures come from curves, tap timing and noise fitted at the same corner and sample on that same circuit.
+Figures in this datasheet name the bench and the run that made them, and say whether they come from the extracted layout, the schematic or the behavioural model. Unless a figure says otherwise it comes from ``make check`` in a clean clone of commit c31c1a0, whose circuits, benches and code are this revision's (``signoff run`` on signoff/ringadc.toml and signoff/ring_core.toml), in which ring_core is simulated from its extracted layout and the other blocks from their schematics with estimated wire loads. The model's figures come from curves, tap timing and noise fitted at the same corner and sample on that same circuit.
 
 Ports
 -----
@@ -63,29 +63,29 @@ The clock at clk drives the clock buffer of the FDC slices and the decimator's o
    * - Corner
      - Earliest change (ns)
      - Latest change (ns)
-     - Tap offsets that change after 1.2 ns (ps a clock)
-     - Swept edges lost or read between rails
+     - Swept edges
+     - Swept edges lost, doubled or read between rails
    * - tt
-     - 0.366
-     - 2.757
-     - 3.2
-     - 71
+     - 0.358
+     - 0.411
+     - 400
+     - 0
    * - ss_cold
-     - 0.505
-     - 3.503
-     - 6.1
-     - 118
+     - 0.512
+     - 0.600
+     - 360
+     - 0
    * - ff_hot
-     - 0.295
-     - 2.352
-     - 2.4
-     - 41
+     - 0.284
+     - 0.321
+     - 540
+     - 0
 
-An edge that reaches the sampler more than a few picoseconds from its flip point changes the FDC output 0.27 to about 1 ns after the rising edge. An edge within that window leaves the first flip-flop between states, because it does not regenerate while clk is high, and the keeper resolves it only after clk falls. The output then changes as late as 3.5 ns, after the decimator has taken the bit on the falling edge, and the edge is lost from the count for good. Over a clock of 4 ns that window is 2.4 to 6.1 ps of tap offset, roughly 1 edge in 650 to 1700, and in the whole circuit adc_dc saw the latest change at 0.95, 1.33 and 1.79 ns at tt, ss_cold and ff_hot. Rows fdc_window_late, aperture_misses and fdc_latest stand open in signoff/pending for this reason. With ff transistors at 1.98 V and -40 C the earliest change is 0.275 ns (fdc_window, row fdc_window_early_cold). The decimator's constraints take the bits as changing from 0.25 to 1.20 ns after the rising edge.
+Each FDC output is the slice's delayed copy of its sample, so it changes one clock-to-q and two inverters after the rising edge whatever the sample did. An edge that reaches the sampler within a few picoseconds of its flip point leaves the first flip-flop between states while clk is high, and the keeper resolves it after clk falls; the delayed copy takes it at the next rising edge, so such an edge is counted one clock later, never lost. fdc_window reads each swept output at three falling edges and counts the changes as the decimator does. In the whole circuit adc_dc saw the latest change at 0.17, 0.28 and 0.13 ns after the buffered clock at tt, ss_cold and ff_hot (row fdc_latest). With ff transistors at 1.98 V and -40 C the earliest change is 0.265 ns (fdc_window, row fdc_window_early_cold). The decimator's constraints take the bits as changing from 0.25 to 1.20 ns after the rising edge.
 
 dout and dout_valid change on rising clk edges, and dout_valid is high for one clock in 25. A single count in the FDC bits at clock n (one bit that differs from its read at clock n - 1) reaches the words strobed at clocks n + 76 and n + 101, and the group delay from the FDC bits to the word is 82 clocks (328 ns), of which 24 are the sinc-squared filter's own (an Icarus run of rtl/decimator.sv with one count, a scratch bench not kept, made when the bits were edge markers; the decimator counts the changed bits in the stage that counted the markers, and decimator_bench holds the words to its reference with the same latency). A tap edge reaches the FDC bits one clock after the rising edge that samples it, so from the tap the delay is one clock longer. The first four words after rst_n is released hold the filter's fill from zero.
 
-The decimator was placed and routed by the kit's stock OpenROAD flow for sky130hd (``make flow``, decimator_flow) and timed one Liberty corner at a time with a 5 % derate. It holds 632 cells in 7506 um2 and routes with no violation.
+The decimator was placed and routed by the kit's stock OpenROAD flow for sky130hd (``make flow``, decimator_flow) and timed one Liberty corner at a time with a 5 % derate. It holds 664 cells in 7876 um2 and routes with no violation.
 
 .. list-table:: Decimator timing at 250 MHz, routed (decimator_flow)
    :header-rows: 1
@@ -94,14 +94,14 @@ The decimator was placed and routed by the kit's stock OpenROAD flow for sky130h
      - Setup slack (ns)
      - Hold slack (ns)
    * - ss_100C_1v60
-     - +0.622
-     - +0.641
+     - +0.629
+     - +0.677
    * - ss_n40C_1v60
-     - +0.431
-     - +0.649
+     - +0.251
+     - +0.692
    * - ff_n40C_1v95
      - not judged
-     - +0.194
+     - +0.208
 
 Operating conditions
 --------------------
@@ -123,7 +123,7 @@ Performance
      - Source
    * - Kv per ring, least chord (MHz/V)
      - at least 150
-     - 182.7
+     - 182.6
      - 163.6
      - 200.7
      - adc_dc
@@ -172,9 +172,9 @@ Performance
      - extracted
    * - Shortest restored tap phase (ns)
      - at least 4.1
-     - 4.47
-     - 4.83
-     - 4.33
+     - 4.48
+     - 4.81
+     - 4.32
      - adc_dc
      - extracted
    * - Restored tap edge at the sampler pin, slowest 10 to 90 % rise and fall (ns)
@@ -185,29 +185,29 @@ Performance
      - adc_dc
      - extracted
    * - Latest FDC output change after the rising clk edge, five DC inputs (ns)
-     - at most 1.2, open
-     - 0.95
-     - 1.33
-     - 1.79
+     - at most 1.2
+     - 0.17
+     - 0.28
+     - 0.13
      - adc_dc
      - extracted
    * - Fitted HD2 and HD3 at -1 dBFS (dBc)
      - at most -48
-     - -63.2, -77.2
-     - -60.0, -61.4
-     - -80.9, -64.6
+     - -64.1, -77.1
+     - -60.8, -61.0
+     - -78.7, -64.3
      - adc_dc
      - extracted
    * - Fitted HD2 and HD3 at -1 dBFS, 1.62 V (dBc)
      - at most -48
      -
      -
-     - -70.8, -63.2
+     - -69.1, -63.7
      - adc_tuning
      - extracted
    * - Power, decimator excluded (mW)
      - at most 1.6 at tt
-     - 1.01
+     - 0.96
      -
      -
      - adc_dc
@@ -215,7 +215,7 @@ Performance
    * - Mid-input frequency shift, 1.62 to 1.98 V, worst of -40 and 125 C (%)
      - at most 2
      - 0.63
-     - 0.56
+     - 0.54
      - 0.65
      - ring_supply
      - extracted
@@ -228,23 +228,23 @@ Performance
      - extracted
    * - SNDR in 2.5 MHz, -1 dBFS tone (dB)
      - at least 44
-     - 54.5
-     - 50.5
-     - 49.8
+     - 53.8
+     - 53.3
+     - 55.1
      - adc_tone
      - extracted
    * - Third harmonic at -1 dBFS (dBc)
      -
-     - -58.3
-     - -51.3
-     - -50.6
+     - -58.9
+     - -55.8
+     - -56.4
      - adc_tone
      - extracted
    * - SNDR and HD3 of the model on the same 64-word record, noise off, four start phases (dB, dBc)
      - at least 44 at tt
-     - 53.66, -55.1
-     - 51.98, -54.2
-     - 56.26, -61.8
+     - 53.53, -55.0
+     - 52.18, -54.3
+     - 56.18, -62.0
      - adc_model
      - model
    * - Lowest -3 dB bandwidth of the ring currents over the span (MHz)
@@ -256,14 +256,14 @@ Performance
      - schematic
    * - SNDR in 2.5 MHz, -1 dBFS 200 kHz tone, 4096 words (dB)
      - at least 44 (50 stretch)
-     - 55.18
-     - 52.92
-     - 55.97
+     - 55.19
+     - 52.86
+     - 56.00
      - adc_model
      - model
    * - The same, least of eight mismatch samples (dB)
      - at least 44
-     - 50.93
+     - 50.94
      -
      -
      - adc_model
@@ -290,49 +290,52 @@ Performance
      - model_ideal
      - model
 
-The transistor tone at tt (adc_tone, 64 words, 468.75 kHz in bin 3) reads 54.49 dB with HD3 at -58.3 dBc, and the model on the same record 53.66 dB with -55.1 dBc, 0.83 dB apart (goal tone_agreement_db, at most 2 dB). The same record with each FDC bit replaced by its tap's edge parity reads 54.89 dB, and no edge was lost in it. The transistor tone at ss_cold and ff_hot comes from ``make tone-corners`` at commit 10c365c (doc/results/tone_corners.csv), before the buffered restorer and the shorter mirror, and it was not rerun on this circuit. The rest comes from ``make check``. fe_bandwidth simulates the front end alone from its schematic, loaded by copies of the ring sources. With mismatch at ff_hot and 1.62 V, four fixed-seed samples counted at most 1 edge wrong in 100 clocks at 0.6, 0.8 and 1.0 V (adc_counts, row count_error_mismatch). The corner crossings and the tt mismatch run are in doc/results (crossings.csv, crossings_fdc_aperture.csv, mismatch.csv), from the circuit before the buffered restorer and the shorter mirror.
+The transistor tone at tt (adc_tone, 64 words, 468.75 kHz in bin 3) reads 53.80 dB with HD3 at -58.9 dBc, and the model on the same record 53.53 dB with -55.0 dBc, 0.27 dB apart (goal tone_agreement_db, at most 2 dB). The same record with each FDC bit replaced by its tap read at the rising clock edge reads 54.37 dB, and no edge was lost in it. At ss_cold and ff_hot the same tone on transistors reads 53.33 and 55.05 dB (HD3 -55.8 and -56.4 dBc) against the model's 52.18 and 56.18 dB on the same record, 1.15 and 1.13 dB apart (``make tone-corners`` at commit 3424d7f, doc/results/tone_corners.csv, outside CI). The rest comes from ``make check``. fe_bandwidth simulates the front end alone from its schematic, loaded by copies of the ring sources. With mismatch at ff_hot and 1.62 V, four fixed-seed samples counted at most 1 edge wrong in 100 clocks at 0.6, 0.8 and 1.0 V (adc_counts, row count_error_mismatch). The corner crossings are in doc/results (crossings.csv, crossings_fdc_aperture.csv), from the circuit before the buffered restorer and the shorter mirror, and the tt mismatch run (mismatch.csv) is of this circuit.
 
-.. list-table:: The tone at a second frequency and the core alone, tt (``make tone-dynamics``, doc/results/tone_dynamics.csv, on the shorter mirror with the restorer before its buffer)
+.. list-table:: The tone at a second frequency and the core alone, tt (``make tone-dynamics JOBS=3`` at commit 3424d7f, doc/results/tone_dynamics.csv; the whole circuit at 468.75 kHz is CI's adc_tone)
    :header-rows: 1
 
    * - Run
      - 468.75 kHz, SNDR and HD3
      - 156.25 kHz, SNDR and HD3
    * - Whole circuit, FDC bits decimated (dB, dBc)
-     - 51.57, -56.3
-     - 52.81, -64.5
-   * - Whole circuit, tap edge parity decimated (dB, dBc)
-     - 55.87, -57.9
-     - 60.49, -72.5
+     - 53.80, -58.9
+     - 57.90, -72.6
+   * - Whole circuit, the taps read at each rising clock edge in place of the FDC bits (dB, dBc)
+     - 54.37, -58.3
+     - 58.41, -71.1
    * - Front end and drawn core alone, f_a - f_b (dB, dBc)
-     - 55.04, -55.96
-     - 69.81, -72.06
+     - 55.11, -56.08
+     - 68.64, -70.35
 
-In those runs one lost FDC edge inside a 64-word record cost 4.3 dB at 468.75 kHz and 7.7 dB at 156.25 kHz, according to where the Hann window weighs it. The core alone lags the input by 10.6 ns (ring A) and 11.8 ns (ring B).
+No FDC edge was lost in either whole-circuit record. At 156.25 kHz the whole circuit reads 57.9 dB with its own FDC bits and 58.4 dB with ideal reads of the taps, so the 10.7 dB to the core alone is the quantization of a 64-word record, which the core-alone figure, taken from tap edge times, does not carry. The core alone lags the input by 10.7 ns (ring A) and 12.0 ns (ring B) at both frequencies.
 
-The drawn core alone, fed by the schematic front end with the FDC clock held (signoff/ring_core.toml), has a least Kv chord of 182.4, 162.9 and 200.6 MHz/V at tt, ss_cold and ff_hot (core_dc). Near the equal-frequency input the differential frequency's slope across 1 and 2 mV is 0.990, 0.998 and 1.006 times its slope across 5 mV at tt, ss_cold and ff_hot (ring_lock_zone), so the bench saw no dead zone (the row's bound of 0.8 allows one of about 0.5 mV either side). That bench starts both rings in phase and runs 400 ns a point, so coupling that holds the rings far from in phase, or a lock that takes longer to form, is not covered. It measures 63.5 x 77.9 um (4945 um2).
+The drawn core alone, fed by the schematic front end with the FDC clock held (signoff/ring_core.toml), has a least Kv chord of 182.4, 162.9 and 200.6 MHz/V at tt, ss_cold and ff_hot (core_dc). Near the equal-frequency input the differential frequency's slope across 1 and 2 mV is 1.001, 0.989 and 1.010 times its slope across 5 mV at tt, ss_cold and ff_hot (ring_lock_zone), so the bench saw no dead zone (the row's bound of 0.8 allows one of about 0.5 mV either side). That bench starts both rings in phase and runs 400 ns a point, so coupling that holds the rings far from in phase, or a lock that takes longer to form, is not covered. It measures 63.5 x 77.9 um (4945 um2).
 
 Gain and offset are untrimmed. The word gain is 9837 LSB/V at tt, 8652 at ss_cold and 11076 at ff_hot (adc_model, from the curves fitted on the extracted core), which is +6.3, -6.5 and +19.7 % against the design gain of 9250 LSB/V, the planned Kv of 185 MHz/V a ring through the decimator. Full scale (0.2 V either side of the reference) therefore reads about 1970 words at tt, 1730 at ss_cold and 2220 at ff_hot, and with the decimator's gain of 625 the word can never pass 3125. The input-referred offset is +1.82, +1.65 and +1.96 mV at tt, ss_cold and ff_hot (adc_model; adc_dc gives +1.8, +1.6 and +2.0 mV from its five inputs), most of it from the 200 ohm rail source and the 100 ohm reference source on unequal loads. The -1 dBFS tone at tt peaks at 1758 words (adc_tone).
 
-.. list-table:: Untrimmed spread with mismatch, eight fixed-seed samples at tt
+.. list-table:: Untrimmed spread with mismatch, eight fixed-seed samples at tt (sample standard deviation)
    :header-rows: 1
 
    * - Figure
-     - Model (adc_model, sigma)
-     - Model with the 2 um mirror (earlier sign-off run, sigma)
-     - Transistors with the 2 um mirror (make mismatch, adc_dc, sigma)
+     - Model (adc_model)
+     - Transistors (``make mismatch`` at commit 3424d7f, adc_dc)
+     - Model with the 2 um mirror (earlier sign-off run)
+     - Transistors with the 2 um mirror (earlier ``make mismatch``)
    * - Offset (mV)
      - 8.09
+     - 8.66
      - 5.76
      - 4.0
    * - Gain error (%)
      - 3.17
+     - 3.13
      - 1.91
      - 2.1
 
-The model's gain error is taken against the design gain of 9250 LSB/V and the transistors' against their own run without mismatch. The two kinds of run draw their mismatch on different netlists (the fitting deck and the whole circuit), so their samples are not the same circuits and the columns are estimates of one spread. Shortening the mirror input and the ring sources from 2 to 0.5 um at the same width quadrupled their threshold variance, and the offset's sigma grew from 5.76 to 8.09 mV and the gain error's from 1.91 to 3.17 % (one sample reads +19.3 mV). ``make mismatch`` was not rerun on the shorter mirror.
+The model's gain error is taken against the design gain of 9250 LSB/V and the transistors' against their own run without mismatch. The two kinds of run draw their mismatch on different netlists (the fitting deck and the whole circuit), so their samples are not the same circuits and the columns are estimates of one spread. Shortening the mirror input and the ring sources from 2 to 0.5 um at the same width quadrupled their threshold variance, and the offset's sigma grew 1.4 times in the model and 2.2 times on transistors, and the gain error's 1.7 and 1.5 times. One transistor sample reads +23.3 mV (sample 7 of doc/results/mismatch.csv, with its Kv of ring A 171.4 MHz/V against 182.6 without mismatch); the other seven give 4.5 mV. Which devices set it was not looked for here.
 
-.. list-table:: Power by block at mid input, 1.8 V (adc_power at tt, ``signoff sim`` outside CI, extracted core, before the restorer's buffer, which adds about 0.036 mW to ring_core by adc_dc's total of 1.015 mW)
+.. list-table:: Power by block at mid input, 1.8 V (adc_power at tt, ``signoff sim`` outside CI at commit c31c1a0, extracted core; adc_dc's total over its five inputs is 0.960 mW)
    :header-rows: 1
 
    * - Block
@@ -342,13 +345,15 @@ The model's gain error is taken against the design gain of 9250 LSB/V and the tr
    * - bias mirror, fold reference and transconductor
      - 0.361
    * - ring_core (rings, restorers and ring sources)
-     - 0.197
+     - 0.234
    * - 10 FDC slices
-     - 0.167
+     - 0.104
    * - clock buffer
      - 0.204
    * - total, decimator excluded
-     - 0.979
+     - 0.953
+
+Without the XOR, whose output toggled at every tap edge into the decimator's input, the slices take 0.104 mW, against 0.167 mW with it (adc_power in an earlier run, before the restorer's buffer).
 
 Each ring's supply node runs from 0.74 to 0.86 V over the span at tt, 0.92 to 1.03 V at ss_cold and 0.56 to 0.71 V at ff_hot (adc_dc). The restorers toggle down to a node of about 0.52 V at ff, 125 C and 1.98 V (ring alone with its current forced, scratch runs of the ``sizing/ring.py`` deck not kept in the project), which is the floor that sets the lowest ring current.
 
@@ -594,4 +599,4 @@ Plots
 
 .. image:: plots/ring_core_layout.png
 
-In the amplitude sweep the model reads less at -15 dBFS than at -20 dBFS. There the rings swing through 50 MHz, where each ring gives exactly two counts a clock and its quantization error repeats instead of being spread by the phase. At this revision's ss_cold fit it reads 37.7 dB against 39.4 dB at -20 dBFS. With both rings' curves moved up by 4 MHz the same input read 44.3 dB against 37.6 dB (a scratch run of the model at ss_cold on the fit of an earlier revision). The effect has not been looked for on transistors, whose own ring jitter the model leaves out.
+In the amplitude sweep the model reads less at -15 dBFS than at -20 dBFS. There the rings swing through 50 MHz, where each ring gives exactly two counts a clock and its quantization error repeats instead of being spread by the phase. On the ss_cold fit of the sign-off run of commit c31c1a0 it reads 35.7 dB against 37.9 dB at -20 dBFS (doc/results/model_sweeps.csv). With both rings' curves moved up by 4 MHz the same input read 44.3 dB against 37.6 dB (a scratch run of the model at ss_cold on the fit of an earlier revision). The effect has not been looked for on transistors, whose own ring jitter the model leaves out.

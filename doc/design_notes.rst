@@ -190,7 +190,7 @@ FDC output taken from the delayed copy
 
 Each slice put out the XOR of its sample and the sample's delayed copy, an edge marker that the decimator read once, on the falling edge, so a sample still resolving at that edge lost its edge for good. The slice now puts out the delayed copy alone, through two inverters, and the decimator marks an edge wherever two successive reads differ. A sample that resolves late then has the whole low phase, with the keeper closed, to settle before the delayed copy takes it at the next rising edge, and the pin changes one TSPC clock-to-q and two inverters after that edge whatever the sample did. Should the copy itself be read between rails, the next read is of a settled copy, so an edge moves by one clock and is never lost or doubled: the reads carry the ring's phase, not its edges. The XOR's eight devices go and one inverter comes in, 28 devices a slice against 34, and the count reaches the word one clock later from the tap; from the FDC pins the decimator's latency is unchanged.
 
-With one output inverter the earliest change came 0.232 ns after the clk pin's edge with ff transistors at 1.98 V and -40 C, under the decimator's 0.25 ns hold bound, so the output has two inverters, the first of minimum size; the earliest change is then 0.265 ns there (scratch runs fw_ff and fw_ff2 of fdc_window). In scratch runs of fdc_window the sweep through each flip point, filled to 0.2 ps and narrowed to 0.05 ps at its upper end, found no edge lost or read between rails, at ss_cold (8 runs, 480 edges) and at ff_hot (9 runs, 540 edges, and 6 runs at -40 C). The latest output change was 0.600 ns at ss_cold and 0.321 ns at ff_hot, against 3.50 and 2.35 ns before. adc_dc at tt took 345 CPU s against 409 s before (scratch run dc_tt, one inverter), and ring_lock_zone at tt 421 s.
+With one output inverter the earliest change came 0.232 ns after the clk pin's edge with ff transistors at 1.98 V and -40 C, under the decimator's 0.25 ns hold bound, so the output has two inverters, the first of minimum size; the earliest change is then 0.265 ns there (scratch runs fw_ff and fw_ff2 of fdc_window). In the sign-off run of commit c31c1a0 the sweep through each flip point, filled to 0.2 ps and narrowed to 0.05 ps at its upper end, found no edge lost, doubled or read between rails in 400, 360 and 540 swept edges at tt, ss_cold and ff_hot and 390 at ff_hot and -40 C. The latest output change was 0.411, 0.600 and 0.321 ns, against 2.76, 3.50 and 2.35 ns before, and in the whole circuit (adc_dc) 0.17, 0.28 and 0.13 ns after the buffered clock. The transistor tone at tt lost no edge and read 53.80 dB, with the model 0.27 dB from it on the same record. adc_dc at tt took 345 CPU s against 409 s before, each run beside one other (scratch run dc_tt, with one output inverter).
 
 Icarus miscounted ``$countones`` of an XOR expression passed straight to ``$fdisplay`` (6 for 00000, seen while the model's count line was rewritten), so the model takes the XOR into a variable first.
 

@@ -177,7 +177,7 @@ A review of the timing between the FDC slices and the decimator, made when the d
 Review of the landed converter
 ------------------------------
 
-Held once the specification stood, on the netlists, the sign-off run's waveforms, scratch decks, every bench and every document. Finding 1 is open in part in this revision: the restored edge is sharp, and the sampler's late resolution near its flip point is measured and listed in signoff/pending.
+Held once the specification stood, on the netlists, the sign-off run's waveforms, scratch decks, every bench and every document. Every finding is fixed in this revision.
 
 .. list-table::
    :header-rows: 1
@@ -191,13 +191,13 @@ Held once the specification stood, on the netlists, the sign-off run's waveforms
    * - 1
      - The sampler sees a slow rising edge, and its output can settle after the decimator reads it on the falling edge. The restored taps rise in 1.46, 2.32 and 1.13 ns at tt, ss_cold and ff_hot, and FDC outputs in adc_dc changed up to 2.21 ns after the rising edge at ss_cold, about 1 in 1000 to 4000 transitions. Such an edge is lost for good, and count_error over 100 clocks cannot see that rate.
      - high
-     - Edge fixed, late resolution open. The restorer drives the tap through a buffer, with the delay that balances the phases on an internal node (design notes, slow restored edge at the sampler). The late outputs remain, because the first flip-flop does not regenerate while clk is high and an edge within a few picoseconds of its flip point resolves after the falling-edge read (design notes, late sampler resolution near the flip point). The slice's output is not yet changed, and rows aperture_misses, fdc_window_late and fdc_latest stand in signoff/pending.
-     - adc_dc rows tap_rise, tap_fall and fdc_latest at every corner; fdc_window, which drives its slices from the restorer, sweeps the edges to within 0.05 ps of each flip point and reads q at the decimator's edge (rows aperture_misses and fdc_window_late); adc_tone prints the lost edges over its record
+     - Fixed. The restorer drives the tap through a buffer, with the delay that balances the phases on an internal node (design notes, slow restored edge at the sampler). The late outputs remained after that, because the first flip-flop does not regenerate while clk is high and an edge within a few picoseconds of its flip point resolved after the falling-edge read (design notes, late sampler resolution near the flip point). The slice now puts out its delayed copy, which takes the sample after the keeper has had the low phase to resolve it, and the decimator counts the bits that differ between two reads, so a late sample moves an edge by one clock at most (design notes, FDC output taken from the delayed copy).
+     - adc_dc rows tap_rise, tap_fall and fdc_latest at every corner; fdc_window, which drives its slices from the restorer, sweeps the edges to within 0.05 ps of each flip point and reads q at the decimator's edge three times, counting the changes as the decimator does (rows aperture_misses and fdc_window_late); adc_tone prints the lost edges over its record
    * - 2
      - The ring currents follow the input through a pole that moves with the signal, and the model is static. The transistor tone at tt reads 48.6 dB with HD3 at -49.8 dBc in bin 3 of 64, where the model on the same record reads 56.2 to 58.8 dB, and HD3 falls to -61.8 dBc for a tone a third as fast.
      - high
      - Fixed. The mirror input and the ring sources are 0.5 um long, which halves the lag's swing over the span (design notes, ring currents lagged the input through a moving pole), and the model carries each ring's lag against the input, fitted from a step at each fit input at the bench's corner and sample.
-     - adc_model prints the model's SNDR and HD3 on adc_tone's own record (row tone_model at tt), the goal tone_agreement_db holds the two within 2 dB, make tone-corners sets them side by side at ss_cold and ff_hot and make tone-dynamics runs the second tone frequency and the core alone, neither yet rerun on the final circuit (doc/results holds their earlier tables)
+     - adc_model prints the model's SNDR and HD3 on adc_tone's own record (row tone_model at tt), the goal tone_agreement_db holds the two within 2 dB, make tone-corners sets them side by side at ss_cold and ff_hot, and make tone-dynamics runs the second tone frequency and the core alone (doc/results, both made on this circuit at commit 3424d7f)
    * - 3
      - A fit run that stopped mid-transient could still give figures, because the fit failed only on a non-zero exit or a line beginning with "error", while ngspice writes the part of the record that it reached.
      - medium

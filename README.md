@@ -14,53 +14,53 @@ The IP runs from 1.62 to 1.98 V over -40 to 125 C. It takes a 250 MHz clock, a 0
 
 ## Results
 
-ring_core is drawn (layout/ring_core.py) and passes Magic DRC, KLayout DRC and netgen LVS. Unless a row says otherwise, every figure below comes from one `make check` in a clean clone of commit 8e6e3b1, which differs from this revision in its documents only (`signoff run` on signoff/ringadc.toml and signoff/ring_core.toml), on the named bench. ringadc's benches simulate ring_core from its extracted layout and the other blocks from their schematics with estimated wire loads. ring_core's benches simulate the extracted core fed by the schematic front end. The model's rows come from the behavioural model, fitted by adc_model and adc_agreement at each corner and sample on that same circuit.
+ring_core is drawn (layout/ring_core.py) and passes Magic DRC, KLayout DRC and netgen LVS. Unless a row says otherwise, every figure below comes from one `make check` in a clean clone of commit c31c1a0, which differs from this revision in its documents only (`signoff run` on signoff/ringadc.toml and signoff/ring_core.toml), on the named bench. ringadc's benches simulate ring_core from its extracted layout and the other blocks from their schematics with estimated wire loads. ring_core's benches simulate the extracted core fed by the schematic front end. The model's rows come from the behavioural model, fitted by adc_model and adc_agreement at each corner and sample on that same circuit.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Kv per ring, least chord of five inputs | at least 150 MHz/V | 182.7 | 163.6 | 200.7 | adc_dc |
+| Kv per ring, least chord of five inputs | at least 150 MHz/V | 182.6 | 163.6 | 200.7 | adc_dc |
 | Kv of the drawn core alone, clock held (kv; kv_ss_cold repeats it at ss_cold) | at least 150 MHz/V | 182.4 | 162.9 | 200.6 | core_dc |
 | Kv at 125 C (kv_ss_hot) | at least 150 MHz/V | | 164.8 | | adc_tuning |
 | Highest ring frequency | at most 120 MHz | 102.7 | 89.2 | 111.1 | adc_dc |
 | Highest ring frequency at -40 C (fmax_ff_cold) | at most 120 MHz | | | 111.5 | adc_tuning |
 | FDC count against tap edges, 100 clocks | at most 2 | 1 | 1 | 0 | adc_dc |
 | The same with mismatch at 1.62 V, four samples at 0.6, 0.8 and 1.0 V (count_error_mismatch) | at most 2 | | | 1 | adc_counts |
-| Shortest restored tap phase | at least 4.1 ns | 4.47 | 4.83 | 4.33 | adc_dc |
+| Shortest restored tap phase | at least 4.1 ns | 4.48 | 4.81 | 4.32 | adc_dc |
 | Restored tap edge at the sampler pin, slowest 10 to 90 % rise and fall (tap_rise, tap_fall; read at the deck's 200 ps step limit) | at most 0.4 ns | 0.33, 0.31 | 0.33, 0.32 | 0.33, 0.32 | adc_dc |
-| Latest FDC output change after the rising clk edge, whole circuit, five inputs (fdc_latest; open, signoff/pending) | at most 1.2 ns | 0.95 | 1.33 | 1.79 | adc_dc |
+| Latest FDC output change after the rising clk edge, whole circuit, five inputs (fdc_latest) | at most 1.2 ns | 0.17 | 0.28 | 0.13 | adc_dc |
 | Differential count span, 1.0 V less 0.6 V | at least 480 | 630 | 554 | 711 | adc_dc |
-| Fitted HD2 at -1 dBFS | at most -48 dBc | -63.2 | -60.0 | -80.9 | adc_dc |
-| Fitted HD3 at -1 dBFS | at most -48 dBc | -77.2 | -61.4 | -64.6 | adc_dc |
-| Fitted HD2 and HD3 at 1.62 V (hd2_fit_low_supply, hd3_fit_low_supply) | at most -48 dBc | | | -70.8, -63.2 | adc_tuning |
-| Power, decimator excluded | at most 1.6 mW | 1.01 | | | adc_dc |
-| Mid-input frequency shift, 1.62 to 1.98 V, worst of -40 and 125 C | at most 2 % | 0.63 | 0.56 | 0.65 | ring_supply |
+| Fitted HD2 at -1 dBFS | at most -48 dBc | -64.1 | -60.8 | -78.7 | adc_dc |
+| Fitted HD3 at -1 dBFS | at most -48 dBc | -77.1 | -61.0 | -64.3 | adc_dc |
+| Fitted HD2 and HD3 at 1.62 V (hd2_fit_low_supply, hd3_fit_low_supply) | at most -48 dBc | | | -69.1, -63.7 | adc_tuning |
+| Power, decimator excluded | at most 1.6 mW | 0.96 | | | adc_dc |
+| Mid-input frequency shift, 1.62 to 1.98 V, worst of -40 and 125 C | at most 2 % | 0.63 | 0.54 | 0.65 | ring_supply |
 | Both rings at full swing after enable | at most 50 ns | 26.5 | 30.3 | 44.7 | ring_startup |
-| Restored tap edges swept through the sampler's aperture and lost or read between rails at the decimator's edge (aperture_misses; open, signoff/pending) | 0 | 71 | 118 | 41 | fdc_window |
-| Slope near the equal-frequency input over the slope at 5 mV (lock_slope_ratio) | at least 0.8 | 0.990 | 0.998 | 1.006 | ring_lock_zone |
-| SNDR in 2.5 MHz, -1 dBFS tone in bin 3 of 64 words, whole circuit on transistors decimated by the RTL (ss_cold and ff_hot from an earlier circuit, see below) | at least 44 dB | 54.49 | 50.5 | 49.8 | adc_tone |
-| Third harmonic of that tone (printed only) | | -58.3 | -51.3 | -50.6 dBc | adc_tone |
-| The model on that tone's record, noise off, four start phases pooled (tone_model; ss_cold and ff_hot printed) | at least 44 dB | 53.66 | 51.98 | 56.26 | adc_model |
-| Transistor tone less the model on the same record, magnitude (goal tone_agreement_db) | at most 2 dB | 0.83 | | | adc_tone, adc_model |
+| Restored tap edges swept through the sampler's aperture and lost, doubled or read between rails at the decimator's edge (aperture_misses) | 0 | 0 | 0 | 0 | fdc_window |
+| Slope near the equal-frequency input over the slope at 5 mV (lock_slope_ratio) | at least 0.8 | 1.001 | 0.989 | 1.010 | ring_lock_zone |
+| SNDR in 2.5 MHz, -1 dBFS tone in bin 3 of 64 words, whole circuit on transistors decimated by the RTL (ss_cold and ff_hot from make tone-corners, see below) | at least 44 dB | 53.80 | 53.33 | 55.05 | adc_tone |
+| Third harmonic of that tone (printed only) | | -58.9 | -55.8 | -56.4 dBc | adc_tone |
+| The model on that tone's record, noise off, four start phases pooled (tone_model; ss_cold and ff_hot printed) | at least 44 dB | 53.53 | 52.18 | 56.18 | adc_model |
+| Transistor tone less the model on the same record, magnitude (goal tone_agreement_db; ss_cold and ff_hot from make tone-corners) | at most 2 dB | 0.27 | 1.15 | 1.13 | adc_tone, adc_model |
 | Lowest -3 dB bandwidth of the ring currents (stretch, printed) | at least 2.5 MHz | 17.1 | 16.5 | 17.2 | fe_bandwidth |
-| SNDR in 2.5 MHz, -1 dBFS 200 kHz tone, 4096 words, model (sndr; sndr_ss_cold repeats it at ss_cold) | at least 44 dB | 55.18 | 52.92 | 55.97 | adc_model |
-| The same with mismatch, least of eight samples (sndr_mismatch) | at least 44 dB | 50.93 | | | adc_model |
-| The same, stretch goal (sndr_stretch) | at least 50 dB | 55.18 | 52.92 | 55.97 | adc_model |
+| SNDR in 2.5 MHz, -1 dBFS 200 kHz tone, 4096 words, model (sndr; sndr_ss_cold repeats it at ss_cold) | at least 44 dB | 55.19 | 52.86 | 56.00 | adc_model |
+| The same with mismatch, least of eight samples (sndr_mismatch) | at least 44 dB | 50.94 | | | adc_model |
+| The same, stretch goal (sndr_stretch) | at least 50 dB | 55.19 | 52.86 | 56.00 | adc_model |
 | Model against transistors, A minus B over 100 clocks at five inputs, share of span | at most 1 % | 0.317 | 0.181 | 0.141 | adc_agreement |
 | Model SQNR, ideal parameters, against the closed form's 57.2 dB | 55.7 to 58.7 dB | 58.34 | | | model_ideal |
 | SQNR gained when the band is halved, ideal parameters | 8 to 10 dB | 8.96 | | | model_ideal |
 | Untrimmed offset and gain error against the design gain of 9250 word/V, sigma of eight samples (offset_spread, gain_spread; stretch, printed) | | 8.09 mV, 3.17 % | | | adc_model |
 | Input-referred noise in 2.5 MHz, estimate from .noise (printed only) | | 141.1 | 136.0 | 151.6 uV | adc_model |
-| FDC output change after the rising clk edge, tap edges swept to within 0.05 ps of the flip point, earliest and latest (fdc_window_early, fdc_window_late; the late one open, signoff/pending) | 0.25 to 1.2 ns | 0.366 to 2.757 | 0.505 to 3.503 | 0.295 to 2.352 ns | fdc_window |
+| FDC output change after the rising clk edge, tap edges swept to within 0.05 ps of the flip point, earliest and latest (fdc_window_early, fdc_window_late) | 0.25 to 1.2 ns | 0.358 to 0.411 | 0.512 to 0.600 | 0.284 to 0.321 ns | fdc_window |
 | Decimator against its reference model, mismatched words | 0 | 0 | | | decimator_bench |
 | Decimator output bits unknown after reset, Icarus | 0 | 0 | | | decimator_bench |
-| Decimator setup slack, worst of ss_100C_1v60 and ss_n40C_1v60, 5 % derate, routed | at least 0 ns | +0.431 | | | decimator_flow |
-| Decimator hold slack, worst of the slow corners and ff_n40C_1v95 | at least 0 ns | +0.194 | | | decimator_flow |
+| Decimator setup slack, worst of ss_100C_1v60 and ss_n40C_1v60, 5 % derate, routed | at least 0 ns | +0.251 | | | decimator_flow |
+| Decimator hold slack, worst of the slow corners and ff_n40C_1v95 | at least 0 ns | +0.208 | | | decimator_flow |
 | Detailed-route violations of the decimator | 0 | 0 | | | decimator_flow |
 | Input-referred offset, untrimmed (printed only) | | 1.8 | 1.6 | 2.0 mV | adc_dc |
 | Lowest ring frequency (printed only) | | 23.2 | 19.3 | 21.6 MHz | adc_dc |
 | Ring supply node over the span (printed only) | | 0.74 to 0.86 | 0.92 to 1.03 | 0.56 to 0.71 V | adc_dc |
 
-The transistor tone at ss_cold and ff_hot comes from `make tone-corners` at commit 10c365c (doc/results/tone_corners.csv), outside CI, on the circuit before the buffered restorer and the shorter mirror, and it was not rerun on this circuit. At tt the same tone rose from 48.6 to 54.5 dB with these two changes. The model's figure on the tone's record is printed at every corner. Power is a row at tt only. fe_bandwidth simulates the front end alone (schematic). The corner crossings, the transistor mismatch run and the corner tones are tables in doc/results, each made at the revision that the datasheet names, and all three predate the buffered restorer and the shorter mirror. The decimator's rows are judged once, since no transistor corner bears on them, and its flow times the Liberty corners itself. signoff/pending holds three own rows, aperture_misses, fdc_window_late and fdc_latest: the first flip-flop of an FDC slice resolves a tap edge that lands within a few picoseconds of its flip point only after the decimator has read the bit, and the slice's interface is not yet changed (doc/design_notes.rst, late sampler resolution near the flip point). ringadc therefore ends SIGNOFF OPEN and ring_core SIGNOFF PASS.
+The transistor tone at ss_cold and ff_hot comes from `make tone-corners` at commit 3424d7f (doc/results/tone_corners.csv), outside CI, on this circuit, beside the model's figure on the same record at the same corner; the locked tone row is judged at tt. The model's figure on the tone's record is printed at every corner. Power is a row at tt only. fe_bandwidth simulates the front end alone (schematic). The corner crossings are tables in doc/results made at the revisions that the datasheet names, before the buffered restorer and the shorter mirror; the transistor mismatch run and the corner tones were made on this circuit. The decimator's rows are judged once, since no transistor corner bears on them, and its flow times the Liberty corners itself. signoff/pending holds no row, and both configurations end SIGNOFF PASS.
 
 ## Use
 
