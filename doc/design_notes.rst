@@ -215,3 +215,8 @@ Sign-off run over its CPU budget again
 --------------------------------------
 
 The buffered restorer made every run that holds the core slower: adc_dc at tt took 409 CPU s against 304 s, both started together, from the restorer's 50 devices and 8 % more time points. Two savings were made beside it. fdc_window now makes the aperture and window sweep once in four runs, about 18 CPU minutes against about 35 for the two separate benches, and the fitting deck and core_dc load the taps with the held slices' input stages (the held clock, held FDC slices entry above). adc_agreement's fit leaves out the lag step, which a DC comparison does not use. A clean-clone ``make check`` of commit 925f625 then took 180.6 CPU minutes and 30.7 minutes wall on 8 cores, and of commit 8e6e3b1, with the same figures in every row, 194.3 CPU minutes and 33.7 minutes wall, with the converter's configuration on 6 jobs in place of 8 so that no more runs went at once than there are cores. Both are over the 180 CPU minutes that a 2-core machine needs. By bench, in minutes summed over each bench's runs in the second run: adc_tone 27.3, ring_lock_zone 25.8, adc_agreement 25.1, adc_dc 23.2, fdc_window 20.8, adc_model 19.3, adc_counts 16.0, adc_tuning 14.0, ring_supply 7.6, ring_startup 6.2, core_dc 3.6 and decimator_flow 1.9. Three restorer forms with fewer devices were tried and none kept its rows (slow restored edge at the sampler), so the next saving has to come from the benches.
+
+Sign-off run within its CPU budget on two cores
+-----------------------------------------------
+
+The FDC output from the delayed copy takes six devices from each slice, and adc_dc at tt took 345 CPU s against 409 s, each run beside one other. A clean-clone ``make check`` of commit c31c1a0 on all 8 cores still took 212.5 CPU minutes and 37.9 minutes wall, more than the 194.3 of commit 8e6e3b1, although the same runs at the same load had become cheaper: adc_model, whose circuit did not change, took 22.0 minutes summed over its runs against 19.3 then. The CPU time of a run on this machine grows with the number of runs beside it. The same commit in a clean clone held to two cores (``taskset -c 0,1``, so that ``nproc`` gave 2 and the Makefile ran one job for the core's configuration and two for the converter's) took 160.7 CPU minutes and 82.5 minutes wall, with the same figure in every row and both configurations SIGNOFF PASS. By bench, in minutes summed over the runs that went two at a time there: adc_tone 23.3 (30.2 on 8 cores), adc_agreement 19.6 (28.5), adc_model 19.2 (22.0) and adc_tuning 8.0 (13.3). The earlier benches shared the two cores three ways, so their sums there are wall time, not CPU time. A 2-core machine therefore lands the run inside 120 minutes with about 20 CPU minutes to spare, and an 8-core figure over 180 does not by itself say that it does not. adc_agreement repeats adc_dc's transistor deck at every corner, most of its 19.6 minutes on two cores, and is the next saving if one is needed, but its locked figure has to come from a bench of its own name.

@@ -85,7 +85,7 @@ The decimator's self-checking testbench in Icarus, and the kit's stock OpenROAD 
     make decimator-bench
     make flow
 
-The tests, the layout, then the sign-off run of every configuration in signoff/ side by side (this is what CI runs). The core's configuration takes a quarter of the cores, at least one, and the converter's the rest, at least two. A clean clone of commit 8e6e3b1 with an empty HOME took 33.7 minutes wall on 8 cores and 194.3 CPU minutes (user and system, 11658 s), exit 0, with ringadc SIGNOFF OPEN on its three open rows and ring_core SIGNOFF PASS. That is over the 180 CPU minutes within which a 2-core machine lands the run inside 120 minutes: the buffered restorer made every run that holds the core about a third slower, and the savings made beside it did not cover that (doc/design_notes.rst, sign-off run over its CPU budget again). The 2-core wall time was not computed for this run:
+The tests, the layout, then the sign-off run of every configuration in signoff/ side by side (this is what CI runs). The core's configuration takes a quarter of the cores, at least one, and the converter's the rest, at least two. A clean clone of commit c31c1a0 with an empty HOME, held to two cores with `taskset -c 0,1` so that `nproc` and the Makefile's split saw a 2-core machine, took 82.5 minutes wall and 160.7 CPU minutes (user and system, 9641 s), exit 0, with both configurations SIGNOFF PASS. A second clean clone of the same commit on all 8 cores took 37.9 minutes wall and 212.5 CPU minutes (12752 s), with the same figure in every row: with eight simulations at once the same runs took 15 to 65 % longer than with two (doc/design_notes.rst, sign-off run within its CPU budget on two cores):
 
     make check
 
