@@ -71,7 +71,7 @@ def clock_edges(time, taps, rising, level):
 
 
 def edge_audit(bits, edges):
-    """FDC bits against tap edges, clock by clock (arrays of clocks x taps).
+    """Edges counted from the FDC reads (bits) against tap edges, clock by clock (arrays of clocks x taps).
 
     An edge that lands near a clock edge can be read one clock early or late, which shows as a bit missing in
     one clock and an extra bit in the next. Such neighbouring pairs are slips and cancel. What is left is a lost
@@ -121,9 +121,9 @@ def audit(record, vdd, first=AUDIT_FIRST_CLOCK, count=CLOCKS - AUDIT_FIRST_CLOCK
     missing = [name for ring, tap in names for name in (f"v(fdc_{ring}{tap})", f"v(xdut.tap_{ring}{tap})") if name not in record]
     if missing:
         raise counting.MeasureError(f"the record holds no {', '.join(missing)}")
-    bits = np.stack([counting.fdc_edges(time, record[f"v(fdc_{ring}{tap})"], span.instants, vdd / 2) for ring, tap in names], axis=1)
+    counted = np.stack([counting.fdc_edges(time, record[f"v(fdc_{ring}{tap})"], span.instants, vdd / 2) for ring, tap in names], axis=1)
     edges = clock_edges(time, [record[f"v(xdut.tap_{ring}{tap})"] for ring, tap in names], rising, vdd / 2)
-    figures = edge_audit(bits, edges)
+    figures = edge_audit(counted, edges)
     figures["fdc_delay_max_ns"] = output_delays(time, [record[f"v(fdc_{ring}{tap})"] for ring, tap in names], rising, vdd / 2) * 1e9
     return figures
 

@@ -14,7 +14,7 @@ set_timing_derate -late 1.05
 # reaches with no tree, so the delays count from the ideal edge. each output is the slice's delayed
 # copy, taken a clock after the tap was sampled, so a sample that resolves slowly no longer delays it.
 # min lies under the earliest change anywhere (0.265 ns with ff transistors at 1.98 V and -40 C) and
-# max over the latest (0.53 ns at ss_cold) with room to spare.
+# max over the latest (0.60 ns at ss_cold) with room to spare.
 # the outputs are loaded in the bench, so they get a transition and no driving cell.
 set fdc_inputs [get_ports {fdc_a[*] fdc_b[*]}]
 set_input_delay -clock clk -min 0.25 $fdc_inputs

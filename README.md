@@ -60,7 +60,7 @@ ring_core is drawn (layout/ring_core.py) and passes Magic DRC, KLayout DRC and n
 | Lowest ring frequency (printed only) | | 23.2 | 19.3 | 21.6 MHz | adc_dc |
 | Ring supply node over the span (printed only) | | 0.74 to 0.86 | 0.92 to 1.03 | 0.56 to 0.71 V | adc_dc |
 
-The transistor tone at ss_cold and ff_hot comes from `make tone-corners` at commit 3424d7f (doc/results/tone_corners.csv), outside CI, on this circuit, beside the model's figure on the same record at the same corner; the locked tone row is judged at tt. The model's figure on the tone's record is printed at every corner. Power is a row at tt only. fe_bandwidth simulates the front end alone (schematic). The corner crossings are tables in doc/results made at the revisions that the datasheet names, before the buffered restorer and the shorter mirror; the transistor mismatch run and the corner tones were made on this circuit. The decimator's rows are judged once, since no transistor corner bears on them, and its flow times the Liberty corners itself. signoff/pending holds no row, and both configurations end SIGNOFF PASS.
+The transistor tone at ss_cold and ff_hot comes from `make tone-corners` at commit 3424d7f (doc/results/tone_corners.csv), outside CI, on this circuit, beside the model's figure on the same record at the same corner; the locked tone row is judged at tt. The model's figure on the tone's record is printed at every corner. Power is a row at tt only. fe_bandwidth simulates the front end alone (schematic). The corner crossings are tables in doc/results made at the revisions that the datasheet names, before the buffered restorer and the shorter mirror; the transistor mismatch run and the corner tones were made on this circuit. The decimator's rows are judged once, since no transistor corner bears on them, and its flow times the Liberty corners itself. signoff/pending holds one entry, the front end, which is not drawn yet and whose locked limits no configuration includes; both configurations end SIGNOFF PASS.
 
 ## Use
 
