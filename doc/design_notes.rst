@@ -219,4 +219,4 @@ The buffered restorer made every run that holds the core slower: adc_dc at tt to
 Sign-off run within its CPU budget on two cores
 -----------------------------------------------
 
-The FDC output from the delayed copy takes six devices from each slice, and adc_dc at tt took 345 CPU s against 409 s, each run beside one other. A clean-clone ``make check`` of commit c31c1a0 on all 8 cores still took 212.5 CPU minutes and 37.9 minutes wall, more than the 194.3 of commit 8e6e3b1, although the same runs at the same load had become cheaper: adc_model, whose circuit did not change, took 22.0 minutes summed over its runs against 19.3 then. The CPU time of a run on this machine grows with the number of runs beside it. The same commit in a clean clone held to two cores (``taskset -c 0,1``, so that ``nproc`` gave 2 and the Makefile ran one job for the core's configuration and two for the converter's) took 160.7 CPU minutes and 82.5 minutes wall, with the same figure in every row and both configurations SIGNOFF PASS. By bench, in minutes summed over the runs that went two at a time there: adc_tone 23.3 (30.2 on 8 cores), adc_agreement 19.6 (28.5), adc_model 19.2 (22.0) and adc_tuning 8.0 (13.3). The earlier benches shared the two cores three ways, so their sums there are wall time, not CPU time. A 2-core machine therefore lands the run inside 120 minutes with about 20 CPU minutes to spare, and an 8-core figure over 180 does not by itself say that it does not. adc_agreement repeats adc_dc's transistor deck at every corner, most of its 19.6 minutes on two cores, and is the next saving if one is needed, but its locked figure has to come from a bench of its own name.
+The FDC output from the delayed copy takes six devices from each slice, and adc_dc at tt took 345 CPU s against 409 s, each run beside one other. A clean-clone ``make check`` of commit c31c1a0 on all 8 cores still took 212.5 CPU minutes and 37.9 minutes wall, more than the 194.3 of commit 8e6e3b1. adc_model, whose circuit did not change, took 22.0 minutes summed over its runs against 19.3 then, so the same work cost more CPU time in this run than in that one: the CPU time of a run on this machine grows with the number of runs beside it and moves between like runs. The same commit in a clean clone held to two cores (``taskset -c 0,1``, so that ``nproc`` gave 2 and the Makefile ran one job for the core's configuration and two for the converter's) took 160.7 CPU minutes and 82.5 minutes wall, with the same figure in every row and both configurations SIGNOFF PASS. By bench, in minutes summed over the runs that went two at a time there: adc_tone 23.3 (30.2 on 8 cores), adc_agreement 19.6 (28.5), adc_model 19.2 (22.0) and adc_tuning 8.0 (13.3). The earlier benches shared the two cores three ways, so their sums there are wall time, not CPU time. A 2-core machine therefore lands the run inside 120 minutes with about 20 CPU minutes to spare, and an 8-core figure over 180 does not by itself say that it does not. A later clean clone of commit a179570, whose circuits and benches are the same, took 149.6 CPU minutes and 25.3 minutes wall on 8 cores, with the same figure in every row. adc_agreement repeats adc_dc's transistor deck at every corner, most of its 19.6 minutes on two cores, and is the next saving if one is needed, but its locked figure has to come from a bench of its own name.

@@ -85,7 +85,7 @@ The decimator's self-checking testbench in Icarus, and the kit's stock OpenROAD 
     make decimator-bench
     make flow
 
-The tests, the layout, then the sign-off run of every configuration in signoff/ side by side (this is what CI runs). The core's configuration takes a quarter of the cores, at least one, and the converter's the rest, at least two. A clean clone of commit c31c1a0 with an empty HOME, held to two cores with `taskset -c 0,1` so that `nproc` and the Makefile's split saw a 2-core machine, took 82.5 minutes wall and 160.7 CPU minutes (user and system, 9641 s), exit 0, with both configurations SIGNOFF PASS. A second clean clone of the same commit on all 8 cores took 37.9 minutes wall and 212.5 CPU minutes (12752 s), with the same figure in every row: with eight simulations at once the same runs took 15 to 65 % longer than with two (doc/design_notes.rst, sign-off run within its CPU budget on two cores):
+The tests, the layout, then the sign-off run of every configuration in signoff/ side by side (this is what CI runs). The core's configuration takes a quarter of the cores, at least one, and the converter's the rest, at least two. A clean clone of commit a179570 with an empty HOME on 8 cores took 25.3 minutes wall and 149.6 CPU minutes (user and system), exit 0, with both configurations SIGNOFF PASS and the lock passed. Its circuits and benches are those of commit c31c1a0, which in a clean clone held to two cores with `taskset -c 0,1`, so that `nproc` and the Makefile's split saw a 2-core machine, took 82.5 minutes wall and 160.7 CPU minutes, with the same figure in every row. A first 8-core run of c31c1a0 took 37.9 minutes wall and 212.5 CPU minutes: the CPU time of the same runs moves with the machine's load (doc/design_notes.rst, sign-off run within its CPU budget on two cores):
 
     make check
 
