@@ -357,7 +357,7 @@ Without the XOR, whose output toggled at every tap edge into the decimator's inp
 
 Each ring's supply node runs from 0.74 to 0.86 V over the span at tt, 0.92 to 1.03 V at ss_cold and 0.56 to 0.71 V at ff_hot (adc_dc). The restorers toggle down to a node of about 0.52 V at ff, 125 C and 1.98 V (ring alone with its current forced, scratch runs of the ``sizing/ring.py`` deck not kept in the project), which is the floor that sets the lowest ring current.
 
-The bias and transconductor take about 1 us to settle from power-up, because pbias charges the tail gates from the 10 uA bias (front end alone, schematic, ``python3 sizing/frontend.py``). No block in the IP is self-biased, and it contains no feedback amplifier.
+No run kept in the project times this circuit's settling from power-up, on the front end alone or on the whole circuit, so this datasheet gives no figure for it. The front end alone was timed (``python3 sizing/frontend.py``) only with the earlier 2 um mirror, which that script's ring-source copies still carry. The rings, fed by the front end's currents, reach their running frequency only after the front end has settled. The bias starts from the 10 uA at ibias alone, which charges pbias and the tail gates. No block in the IP is self-biased, and it contains no feedback amplifier.
 
 Behavioural model
 -----------------
@@ -497,7 +497,7 @@ Each block's shortest bench was run once at six crossings of process, supply, te
      - 27.3
      - 0
 
-adc_dc at tt with eight fixed-seed mismatch samples (``make mismatch``, ring_core extracted; doc/results/mismatch.csv) misses no row. The untrimmed offset has a mean of +2.6 mV and a standard deviation of 4.0 mV over the eight samples, and the gain error against the run without mismatch a standard deviation of 2.1 %. Mismatch turns part of the third order into second order, so the fitted HD2 reaches -55.6 dBc in one sample.
+adc_dc at tt with eight fixed-seed mismatch samples (``make mismatch`` at commit 3424d7f, ring_core extracted; doc/results/mismatch.csv) misses no row in any sample. The spread of untrimmed offset and gain error over these samples is given once, in the spread table under Performance. Mismatch turns part of the third order into second order, so the fitted HD2 reaches -52.4 dBc in sample 7, against -64.1 dBc without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -513,74 +513,74 @@ adc_dc at tt with eight fixed-seed mismatch samples (``make mismatch``, ring_cor
    * - nominal
      - 1.80
      - 
-     - 182.2
      - 182.6
+     - 183.1
      - 1
-     - -63.7
+     - -64.1
      - none
    * - 1
-     - 1.11
-     - -1.65
-     - 180.7
+     - -1.57
+     - -3.63
      - 179.2
+     - 174.6
      - 0
-     - -55.6
+     - -53.8
      - none
    * - 2
-     - 3.83
-     - -3.55
-     - 178.2
-     - 176.4
-     - 0
-     - -62.0
+     - -5.73
+     - -4.58
+     - 180.2
+     - 171.7
+     - 1
+     - -52.7
      - none
    * - 3
-     - 7.11
-     - 0.31
-     - 182.1
-     - 183.8
+     - 6.31
+     - -0.36
+     - 181.9
+     - 183.1
      - 1
-     - -72.2
+     - -69.1
      - none
    * - 4
-     - 0.04
-     - -0.46
-     - 181.6
-     - 182.2
+     - -0.05
+     - -1.54
+     - 180.6
+     - 180.6
      - 0
-     - -61.0
+     - -62.3
      - none
    * - 5
-     - -4.47
-     - 3.07
-     - 186.3
-     - 186.8
+     - 2.35
+     - 4.63
+     - 186.1
+     - 192.4
      - 0
-     - -60.2
+     - -63.3
      - none
    * - 6
-     - 0.93
-     - 1.45
-     - 184.7
-     - 185.8
+     - 4.98
+     - -0.13
+     - 181.0
+     - 185.3
      - 0
-     - -62.6
+     - -86.1
      - none
    * - 7
-     - 8.01
-     - -1.82
-     - 178.9
-     - 180.6
-     - 1
-     - -93.4
+     - 23.29
+     - -3.12
+     - 171.4
+     - 184.7
+     - 0
+     - -52.4
      - none
    * - 8
-     - 3.89
-     - 0.32
-     - 183.4
-     - 182.4
-     - 1
-     - -64.7
+     - 5.92
+     - 2.39
+     - 186.0
+     - 187.4
+     - 0
+     - -66.5
      - none
 
 

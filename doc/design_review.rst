@@ -208,3 +208,8 @@ Held once the specification stood, on the netlists, the sign-off run's waveforms
      - low
      - Fixed. The figures come from the sign-off run that the README names, the gain error is taken against a design value stated in adc_model, and the sentences say what was run.
      - README and datasheet against that run
+   * - 5
+     - The datasheet gave the 2 um mirror's mismatch spread as this circuit's, and read a front-end-alone settling time as the converter's.
+     - low
+     - Fixed. It gives mismatch.csv's figures and no settling time.
+     - datasheet against doc/results/mismatch.csv
