@@ -497,7 +497,7 @@ Each block's shortest bench was run once at six crossings of process, supply, te
      - 27.3
      - 0
 
-adc_dc at tt with eight fixed-seed mismatch samples (``make mismatch`` at commit 3424d7f, ring_core extracted; doc/results/mismatch.csv) misses no row in any sample. The spread of untrimmed offset and gain error over these samples is given once, in the spread table under Performance. Mismatch turns part of the third order into second order, so the fitted HD2 reaches -52.4 dBc in sample 7, against -64.1 dBc without mismatch.
+adc_dc at tt with eight fixed-seed mismatch samples (``make mismatch`` at commit 3424d7f, ring_core extracted and the other blocks from their schematics; doc/results/mismatch.csv) misses no row in any sample. The spread of untrimmed offset and gain error over these samples is in the spread table under Performance. Mismatch turns part of the third order into second order, so the fitted HD2 reaches -52.4 dBc in sample 7, against -64.1 dBc without mismatch.
 
 .. list-table::
    :header-rows: 1

@@ -220,3 +220,8 @@ Sign-off run within its CPU budget on two cores
 -----------------------------------------------
 
 The FDC output from the delayed copy takes six devices from each slice, and adc_dc at tt took 345 CPU s against 409 s, each run beside one other. A clean-clone ``make check`` of commit c31c1a0 on all 8 cores still took 212.5 CPU minutes and 37.9 minutes wall, more than the 194.3 of commit 8e6e3b1. adc_model, whose circuit did not change, took 22.0 minutes summed over its runs against 19.3 then, so the same work cost more CPU time in this run than in that one: the CPU time of a run on this machine grows with the number of runs beside it and moves between like runs. The same commit in a clean clone held to two cores (``taskset -c 0,1``, so that ``nproc`` gave 2 and the Makefile ran one job for the core's configuration and two for the converter's) took 160.7 CPU minutes and 82.5 minutes wall, with the same figure in every row and both configurations SIGNOFF PASS. By bench, in minutes summed over the runs that went two at a time there: adc_tone 23.3 (30.2 on 8 cores), adc_agreement 19.6 (28.5), adc_model 19.2 (22.0) and adc_tuning 8.0 (13.3). The earlier benches shared the two cores three ways, so their sums there are wall time, not CPU time. A 2-core machine therefore lands the run inside 120 minutes with about 20 CPU minutes to spare, and an 8-core figure over 180 does not by itself say that it does not. A later clean clone of commit a179570, whose circuits and benches are the same, took 149.6 CPU minutes and 25.3 minutes wall on 8 cores, with the same figure in every row. adc_agreement repeats adc_dc's transistor deck at every corner, most of its 19.6 minutes on two cores, and is the next saving if one is needed, but its locked figure has to come from a bench of its own name.
+
+Front-end sizing script kept the 2 um ring-source copies
+--------------------------------------------------------
+
+The datasheet gave about 1 us for the front end to settle from power-up, taken from ``python3 sizing/frontend.py``. When the mirror input and the ring sources were shortened from 2 to 0.5 um, the spice netlists changed but the script's own copies of the ring sources kept l=2. Run on this circuit, the script now gives a ring current of about 2 uA at mid input against about 20 uA, and its settling time is of no circuit that exists. At commit 4f374d3, the last one that the script matched, it gave 1128, 906 and 1098 ns at tt, ss_cold and ff_hot. The committed tables sizing/tables/frontend_*.csv are the ones that run printed. Fix so far: the datasheet gives no settling time from power-up. The script's copies and its tables are not corrected yet, and no bench times the whole circuit from power-up.
